@@ -1,15 +1,86 @@
-leak trial
-.param vdd=3.3
-XM1 d g 0 0 sg13_hv_nmos w=0.3u l=0.45u
-V1 d 0 1.0
-V2 g 0 0
-VDD vdd 0 {vdd}
-R1 vdd 0 1meg
-.option gmin=1e-18 abstol=1e-20
+leak: integration-node leakage, stacked reset against a plain 3T pixel
+* ==============================================================================
+* leak.spice  stacked against plain reset leakage at 1.0 V
+* ==============================================================================
+.include ../ip/pixtile.spice
+.include ../ip/holdref.spice
+
+.param vdd = 3.3
+
+* ---- plain 3T pixel, bench-local --------------------------------------------
+* One reset device equal to M1a, sourced at the reset level, same clip diode,
+* follower and electrode as the product pixel
+.subckt plainpix PIX COL SELB VRST VCLIP VSS
+XM1  PIX  VSS  VRST VSS sg13_hv_nmos w=0.3u l=2u
+XMsf VSS  PIX  S    S   sg13_hv_pmos w=0.6u l=0.5u
+XMsel S   SELB COL  COL sg13_hv_pmos w=2u   l=0.4u
+XMpark S  SELB VSS  VSS sg13_hv_nmos w=0.3u l=0.45u
+XDclip PIX VCLIP dpantenna l=0.5u w=0.5u
+XCel PIX VSS cparasitic c=2.5f
+.ends plainpix
+
+* ---- floor pixel: both reset paths removed ----------------------------------
+.subckt floorpix PIX COL SELB VCLIP VSS
+XMsf VSS  PIX  S    S   sg13_hv_pmos w=0.6u l=0.5u
+XMsel S   SELB COL  COL sg13_hv_pmos w=2u   l=0.4u
+XMpark S  SELB VSS  VSS sg13_hv_nmos w=0.3u l=0.45u
+XDclip PIX VCLIP dpantenna l=0.5u w=0.5u
+XCel PIX VSS cparasitic c=2.5f
+.ends floorpix
+
+* ---- supplies and references ------------------------------------------------
+Vdd  vdd 0 {vdd}
+Xref vhold vclip vdd 0 holdref
+
+* ---- integration: reset off, hold on, deselected ----------------------------
+Rrstn rstn 0 1k
+Rrsts rsts 0 1k
+Rhold hold vdd 1k
+Rselb selb vdd 1k
+Rcol  col  vdd 1meg
+
+* Read pixel forced to 1.0 V, the plain and floor pixels with it. The other
+* three are held mid-range, since nodes that
+* float on fA leakage leave the operating point poorly conditioned
+Vsweep sweep 0 1.0
+Vstk pix0 sweep 0
+Vrest pix1 0 0.5
+Vrest2 pix2 pix1 0
+Vrest3 pix3 pix1 0
+Xtile pix0 pix1 pix2 pix3 col rstn rstn rstn rstn rsts rsts rsts rsts
++ hold hold hold hold selb selb selb selb 0 vhold vclip 0 pixtile
+
+Epln pixp 0 sweep 0 1
+Xplain pixp col selb 0 vclip 0 plainpix
+
+Eflr pixf 0 sweep 0 1
+Xfloor pixf col selb vclip 0 floorpix
+
+.option gmin=1e-18 abstol=1e-20 vntol=1e-12
+
 .control
 op
-let i = -i(v1)
-print i
-echo "ratio = 6"
+let i_plain   = -i(epln)
+let i_stacked = -i(vstk)
+let i_floor   = -i(eflr)
+let vh = v(vhold)
+let vhold_v    = vh
+let plain_fa   = i_plain * 1e15
+let stacked_fa = i_stacked * 1e15
+let floor_fa   = i_floor * 1e15
+let ratio      = i_plain / i_stacked
+let floor_share = i_floor / i_plain
+print vhold_v plain_fa stacked_fa floor_fa ratio floor_share
+
+* Reset-path current of the stacked pixel from 20 mV below VHOLD up to 1.4 V.
+* The plain and floor pixels follow the swept node, and the floor current is
+* subtracted: that leaves M1a's own current and cancels the sweep's iteration
+* error, which at this gmin reaches pA on every forced node alike.
+let start = vh - 0.02
+dc vsweep $&start 1.4 0.01
+let istk = (i(eflr) - i(vstk)) * 1e15
+let sweep_low_fa = istk[0]
+let sweep_peak_fa = vecmax(abs(istk))
+print sweep_low_fa sweep_peak_fa
 .endc
 .end

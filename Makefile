@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile  nosleak pixel column build, benches and tests
+# ==============================================================================
+SHELL   := bash
+CONFIG  := signoff/column.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: all rtl frame test unit seq-bench signoff pending dark100ms lux-sweep clean
+
+include rtl/rtl.mk
+
+all: rtl
+
+# ---- sequencer for d_cosim ---------------------------------------------------
+rtl: build/rtl/seq_cosim.vvp
+
+build/rtl/seq_cosim.vvp: rtl/seq_cosim.v rtl/seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/seq_cosim.v rtl/seq.sv
+
+# ---- main job: one whole-column frame at typical, and its plot ---------------
+frame: rtl
+	signoff sim $(CONFIG) frame --corner $(CORNER)
+	$(PYTHON) bench/plot_frame.py build/signoff/column.sim.frame/spec doc/frame_read.png
+
+# ---- tests -------------------------------------------------------------------
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+seq-bench:
+	bash rtl/run_tb.sh
+
+# Every configuration in signoff/, whole
+signoff: rtl
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: rtl unit seq-bench signoff pending
+
+# ---- long runs, recorded in doc/runs/ -----------------------------------------
+dark100ms: rtl
+	bash bench/long/dark100ms.sh
+
+lux-sweep: rtl
+	bash bench/long/lux_sweep.sh
+
+clean:
+	rm -rf build

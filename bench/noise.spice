@@ -1,0 +1,132 @@
+noise: read noise estimate from .noise and the held capacitances
+* ==============================================================================
+* noise.spice  read noise estimate, pixel reset kT/C excluded
+* ==============================================================================
+.include ../ip/column.spice
+.include photocond.spice
+
+.param vdd = 3.3 vddl = 1.2 vpix = 0.12
+* Clamp release to sample: 38 cycles at 20 MHz
+.param tcds = 1.9u
+
+* ---- supplies ----------------------------------------------------------------
+Vdd  vdd  0 {vdd}
+Vddl vddl 0 {vddl}
+
+* ---- logic levels of the sampling state --------------------------------------
+* Row 0 selected, awake, CLAMP open, SAMPLE and BOT closed
+Vhigh high 0 {vddl}
+Ren  high en 500
+Rsel0 high sel0 500
+Vsample samples 0 {vddl}
+Rsa  samples sample 500
+Rbot high bot 500
+Rhd0 high hd0 500
+Rhd1 high hd1 500
+Rhd2 high hd2 500
+Rhd3 high hd3 500
+Rcl  0 clamp 500
+Rs1  0 sel1 500
+Rs2  0 sel2 500
+Rs3  0 sel3 500
+Rn0  0 rn0 500
+Rn1  0 rn1 500
+Rn2  0 rn2 500
+Rn3  0 rn3 500
+Rr0  0 rs0 500
+Rr1  0 rs1 500
+Rr2  0 rs2 500
+Rr3  0 rs3 500
+Rec  0 ecl 500
+
+* ---- read pixel held at its reset level --------------------------------------
+* The source removes the pixel's own reset kT/C, which the figure excludes
+Vpix pix0 0 {vpix} ac 1
+Vlight light 0 0
+Xpc1 pix1 light 0 photocond
+Xpc2 pix2 light 0 photocond
+Xpc3 pix3 light 0 photocond
+
+* Noiseless DC paths for the floating CDS nodes; 1 Tohm leaves the .ac and the
+* noise bands untouched
+Rx xcol.xcds.x xcol.vclamp 1e12 noisy = 0
+Ix 0 xcol.xcds.x dc 0 ac 0
+Iy 0 xcol.y dc 0 ac 0
+
+* Temperature as a node voltage, for kT/C
+Btemp kelvin 0 V = temper + 273.15
+Rtemp kelvin 0 1meg
+
+* ---- column and converter load -----------------------------------------------
+Xcol vdd vddl 0 vout pix0 pix1 pix2 pix3 en sel0 sel1 sel2 sel3
++ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl column
+Cadc vout 0 2p
+
+* ---- node capacitance: a second tile, integrating, driven by current ---------
+Vhold2 hold2 0 {vdd}
+Xnode pixn n1 n2 n3 coln 0 0 0 0 0 0 0 0 hold2 hold2 hold2 hold2
++ vdd vdd vdd vdd 0 xcol.vhold xcol.vclip 0 pixtile
+Xpcn pixn light 0 photocond
+Rpixn pixn 0 1e15 noisy = 0
+Rn1x n1 0 1e15 noisy = 0
+Rn2x n2 0 1e15 noisy = 0
+Rn3x n3 0 1e15 noisy = 0
+Rcoln coln 0 1e9
+In 0 pixn dc 0 ac 1
+
+.control
+* ---- sampling state: read gain, node capacitance, column noise --------------
+op
+let kt = 1.380649e-23 * v(kelvin)
+set kt = $&kt
+ac lin 1 10k 10k
+let gain = abs(v(vout))
+let gcds = abs(v(xcol.y) / v(xcol.col))
+let node_ff = 1 / (2 * pi * 10k * abs(v(pixn))) * 1e15
+let uv_per_e = gain * 1.602e-19 / (node_ff * 1e-15) * 1e6
+set gcds = $&gcds
+set node_ff = $&node_ff
+set uv_per_e = $&uv_per_e
+
+* Capacitance held at X when CLAMP opens
+alter @vpix[acmag] = 0
+alter @in[acmag] = 0
+alter @ix[acmag] = 1
+ac lin 1 100k 100k
+let cx_ff = 1 / (2 * pi * 100k * abs(v(xcol.xcds.x))) * 1e15
+set cx_ff = $&cx_ff
+
+* Follower and load noise at COL, from 1 / (2 pi tcds) = 84 kHz up, where the
+* two samples of a read no longer cancel it
+alter @ix[acmag] = 0
+alter @vpix[acmag] = 1
+noise v(xcol.col) vpix dec 20 84k 1g
+let col_uv = onoise_total * 1e6
+set col_uv = $&col_uv
+
+* ---- output state: held capacitance at Y and buffer noise --------------------
+alter vsample dc = 0
+alter @vpix[acmag] = 0
+alter @iy[acmag] = 1
+op
+ac lin 1 100k 100k
+let cy_ff = 1 / (2 * pi * 100k * abs(v(xcol.y))) * 1e15
+set cy_ff = $&cy_ff
+alter @iy[acmag] = 0
+noise v(vout) vpix dec 20 1k 1g
+let ota_uv = onoise_total * 1e6
+
+* ---- sum at the output, referred to the node ---------------------------------
+let node_ff  = $node_ff
+let cx_ff    = $cx_ff
+let cy_ff    = $cy_ff
+let uv_per_e = $uv_per_e
+let pixel_uv = sqrt(2) * $gcds * $col_uv
+let clamp_uv = sqrt($kt / (cx_ff * 1e-15)) * 1e6
+let hold_uv  = sqrt($kt / (cy_ff * 1e-15)) * 1e6
+let total_uv = sqrt(pixel_uv^2 + clamp_uv^2 + hold_uv^2 + ota_uv^2)
+let read_e   = total_uv / uv_per_e
+print node_ff cx_ff cy_ff uv_per_e
+print pixel_uv clamp_uv hold_uv ota_uv total_uv read_e
+.endc
+.end

@@ -1,0 +1,111 @@
+* ==============================================================================
+* holdref.spice  always-on hold and clip line references
+* ==============================================================================
+
+.subckt holdref VHOLD VCLIP VDD VSS
+
+* ---- self-biased current reference -------------------------------------------
+* DELTA sits at kT/q ln 8 above VSS, set by the 1:8 pair in weak inversion. The
+* composite device below it must run in moderate inversion to hold that voltage,
+* which fixes the branch current near 1.7 nA at tt.
+XMPBIAS     BIAS_P        BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
+XMPREF      BIAS_N        BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
+XMPSPLIT    SPLIT_GATE    BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
+XMNREF      BIAS_N        BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
+XMNDELTA    BIAS_P        BIAS_N        DELTA         VSS           sg13_hv_nmos  w=16u   l=2u    ng=8
+XMSPLITTOP  SPLIT_GATE    SPLIT_GATE    DELTA         VSS           sg13_hv_nmos  w=0.5u  l=60u
+XMSPLITBOT  DELTA         SPLIT_GATE    VSS           VSS           sg13_hv_nmos  w=0.5u  l=60u
+
+* start-up
+* The capacitor lifts START with VDD on any ramp, so the kick does not rely on
+* leakage. XMSTOP pulls START down once the reference runs.
+XMSTART     BIAS_P        START         BIAS_N        VSS           sg13_hv_nmos  w=1u    l=1u
+XMSTOP      START         BIAS_N        VSS           VSS           sg13_hv_nmos  w=1u    l=1u
+XCSTART     VDD           START         cap_cmim      w=6u    l=6u
+
+* ---- hold level --------------------------------------------------------------
+* Self-cascode in weak inversion: HOLD_SPLIT is near kT/q ln(1 + 80), 113 mV at
+* 27 C. All its devices share L, so the ratio is one of widths and series counts.
+XMPHOLD     HOLD_GATE     BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
+XMHOLDTOP   HOLD_GATE     HOLD_GATE     HOLD_SPLIT    VSS           sg13_hv_nmos  w=8u    l=1u    ng=2
+XMHOLDBOT1  HOLD_SPLIT    HOLD_GATE     HOLD_B1       VSS           sg13_hv_nmos  w=0.5u  l=1u
+XMHOLDBOT2  HOLD_B1       HOLD_GATE     HOLD_B2       VSS           sg13_hv_nmos  w=0.5u  l=1u
+XMHOLDBOT3  HOLD_B2       HOLD_GATE     HOLD_B3       VSS           sg13_hv_nmos  w=0.5u  l=1u
+XMHOLDBOT4  HOLD_B3       HOLD_GATE     HOLD_B4       VSS           sg13_hv_nmos  w=0.5u  l=1u
+XMHOLDBOT5  HOLD_B4       HOLD_GATE     VSS           VSS           sg13_hv_nmos  w=0.5u  l=1u
+
+* hold follower
+* Four times the width and current of XMHOLDTOP, so VHOLD copies HOLD_SPLIT. Its
+* larger drain voltage adds about 13 mV through DIBL, and the ratio above is
+* chosen with that offset included.
+XMFOLLOW    VDD           HOLD_GATE     VHOLD         VSS           sg13_hv_nmos  w=32u   l=1u    ng=8
+XMHOLDSINK1 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
+XMHOLDSINK2 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
+XMHOLDSINK3 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
+XMHOLDSINK4 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
+
+* ---- clip level --------------------------------------------------------------
+* VCLIP is 7/11 of VDD. The capacitor divider sets the ratio at once on any
+* ramp. The diode stack, each device in its own well, holds it against leakage
+* but carries only picoamperes and takes milliseconds to settle when cold.
+XMDIVIDER1  DIVIDER1      DIVIDER1      VDD           VDD           sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER2  DIVIDER2      DIVIDER2      DIVIDER1      DIVIDER1      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER3  DIVIDER3      DIVIDER3      DIVIDER2      DIVIDER2      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER4  DIVIDER4      DIVIDER4      DIVIDER3      DIVIDER3      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER5  DIVIDER5      DIVIDER5      DIVIDER4      DIVIDER4      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER6  DIVIDER6      DIVIDER6      DIVIDER5      DIVIDER5      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER7  DIVIDER7      DIVIDER7      DIVIDER6      DIVIDER6      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER8  DIVIDER8      DIVIDER8      DIVIDER7      DIVIDER7      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER9  DIVIDER9      DIVIDER9      DIVIDER8      DIVIDER8      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER10 DIVIDER10     DIVIDER10     DIVIDER9      DIVIDER9      sg13_hv_pmos  w=10u   l=0.5u
+XMDIVIDER11 VSS           VSS           DIVIDER10     DIVIDER10     sg13_hv_pmos  w=10u   l=0.5u
+XCDIVTOP1   VDD           DIVIDER4      cap_cmim      w=5u    l=5u
+XCDIVTOP2   VDD           DIVIDER4      cap_cmim      w=5u    l=5u
+XCDIVTOP3   VDD           DIVIDER4      cap_cmim      w=5u    l=5u
+XCDIVTOP4   VDD           DIVIDER4      cap_cmim      w=5u    l=5u
+XCDIVTOP5   VDD           DIVIDER4      cap_cmim      w=5u    l=5u
+XCDIVTOP6   VDD           DIVIDER4      cap_cmim      w=5u    l=5u
+XCDIVTOP7   VDD           DIVIDER4      cap_cmim      w=5u    l=5u
+XCDIVBOT1   DIVIDER4      VSS           cap_cmim      w=5u    l=5u
+XCDIVBOT2   DIVIDER4      VSS           cap_cmim      w=5u    l=5u
+XCDIVBOT3   DIVIDER4      VSS           cap_cmim      w=5u    l=5u
+XCDIVBOT4   DIVIDER4      VSS           cap_cmim      w=5u    l=5u
+
+* clip amplifier
+XMAMPTAIL   AMP_TAIL      BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
+XMAMPIN     AMP_MIRROR    VCLIP         AMP_TAIL      AMP_TAIL      sg13_hv_pmos  w=4u    l=2u
+XMAMPREF    CLIP_GATE     DIVIDER4      AMP_TAIL      AMP_TAIL      sg13_hv_pmos  w=4u    l=2u
+XMAMPLOAD   AMP_MIRROR    AMP_MIRROR    VSS           VSS           sg13_hv_nmos  w=1u    l=4u
+XMAMPOUT    CLIP_GATE     AMP_MIRROR    VSS           VSS           sg13_hv_nmos  w=1u    l=4u
+XCMILLER    CLIP_GATE     VCLIP         cap_cmim      w=13u   l=13u
+
+* ramp clamp
+* On a supply ramp the Miller capacitor pushes current into CLIP_GATE, turns the
+* shunt on and drags VCLIP below the ratio that the line capacitors set. XCRAMP
+* and the mirror draw 1.5 times its displacement current out of CLIP_GATE, so
+* the cancellation holds at any ramp rate and vanishes when VDD is steady.
+XCRAMP      VDD           RAMP          cap_cmim      w=8u    l=8u
+XMRAMPDIODE RAMP          RAMP          VSS           VSS           sg13_hv_nmos  w=1u    l=1u
+XMRAMPCLAMP CLIP_GATE     RAMP          VSS           VSS           sg13_hv_nmos  w=1.5u  l=1u
+
+* clip shunt and pull-up
+* The 1.75 pF from VDD against the 1 pF line load repeats the 7/11 ratio, so
+* VCLIP follows a supply ramp that the nanoampere pull-up could never charge.
+* XMCATCH lifts VCLIP to about 1.2 V soon after power-up and is off at the
+* regulated level, where its gate-source voltage is zero.
+XCLIPTOP1   VDD           VCLIP         cap_cmim      w=13u   l=13u
+XCLIPTOP2   VDD           VCLIP         cap_cmim      w=13u   l=13u
+XCLIPTOP3   VDD           VCLIP         cap_cmim      w=13u   l=13u
+XCLIPTOP4   VDD           VCLIP         cap_cmim      w=13u   l=13u
+XCLIPTOP5   VDD           VCLIP         cap_cmim      w=13u   l=13u
+XCLIPTOP6   VDD           VCLIP         cap_cmim      w=13u   l=13u
+XCLIPTOP7   VDD           VCLIP         cap_cmim      w=13u   l=13u
+XMSHUNT     VCLIP         CLIP_GATE     VSS           VSS           sg13_hv_nmos  w=1u    l=2u
+XMCATCH     VDD           DIVIDER4      VCLIP         VSS           sg13_hv_nmos  w=1u    l=1u
+XMPULLUP    VCLIP         BIAS_P        VDD           VDD           sg13_hv_pmos  w=4u    l=4u    ng=4
+
+* ---- estimated line loads ----------------------------------------------------
+XCWHOLD     VHOLD         VSS           cparasitic    c=1p
+XCWCLIP     VCLIP         VSS           cparasitic    c=1p
+
+.ends holdref

@@ -1,0 +1,39 @@
+* ==============================================================================
+* ota.spice  two-stage Miller buffer amplifier with power-down
+* ==============================================================================
+.subckt ota INP INN OUT VBN EN ENB VDD VSS
+
+* ---- bias ---------------------------------------------------------------------
+XMB    PB    VBN   VSS   VSS  sg13_hv_nmos w=2u  l=2u
+XMBP   PB    PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+
+* ---- input stage --------------------------------------------------------------
+XMT1   TAIL  PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XMT2   TAIL  PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XM1    D1    INN   TAIL  TAIL sg13_hv_pmos w=20u l=1u
+XM2    N1    INP   TAIL  TAIL sg13_hv_pmos w=20u l=1u
+XM3    D1    D1    VSS   VSS  sg13_hv_nmos w=8u  l=2u
+XM4    N1    D1    VSS   VSS  sg13_hv_nmos w=8u  l=2u
+
+* ---- output stage -------------------------------------------------------------
+XM5    OUT   N1    VSS   VSS  sg13_hv_nmos w=56u l=2u
+XML1   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XML2   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XML3   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XML4   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XML5   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XML6   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+XML7   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+
+* ---- compensation -------------------------------------------------------------
+XRZ    N1    CZ    VSS  rppd     w=1u  l=20u
+XCC    CZ    OUT        cap_cmim w=28u l=28u
+
+* ---- power-down clamps --------------------------------------------------------
+XSPB   PB    EN    VDD   VDD  sg13_hv_pmos w=1u  l=0.5u
+XSTL   TAIL  ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
+XSD1   D1    ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
+XSN1   N1    ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
+XSOUT  OUT   ENB   VSS   VSS  sg13_hv_nmos w=2u  l=0.5u
+
+.ends ota

@@ -1,0 +1,272 @@
+// =============================================================================
+// seq_tb.sv  self-checking testbench for the read sequencer
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+    // Phase lengths of the read table; the device runs on its own defaults,
+    // which are the product's timing.
+    localparam int WAKE_CYCLES         = 30;
+    localparam int SETTLE_CYCLES       = 50;
+    localparam int CLAMP_CYCLES        = 1;
+    localparam int FLUSH_CYCLES        = 10;
+    localparam int LIFT_CYCLES         = 4;
+    localparam int RESET_SETTLE_CYCLES = 22;
+    localparam int SAMPLE_CYCLES       = 2;
+    localparam int OUTPUT_CYCLES       = 10;
+    localparam int SLEEP_CYCLES        = 1;
+    localparam int PARK_CYCLES         = 4;
+    localparam int RELEASE_CYCLES      = 6;
+
+    localparam real PERIOD_NS  = 50.0;
+    localparam int  ARM_EDGES  = 2;
+    localparam int  MAX_REPORT = 25;
+
+    // ---- edges of the phase table -------------------------------------------
+
+    // Edge on which each phase starts, counted from the edge that takes start
+    localparam int AT_CLAMP   = WAKE_CYCLES + SETTLE_CYCLES;
+    localparam int AT_FLUSH   = AT_CLAMP + CLAMP_CYCLES;
+    localparam int AT_LIFT    = AT_FLUSH + FLUSH_CYCLES;
+    localparam int AT_SAMPLE  = AT_LIFT + LIFT_CYCLES + RESET_SETTLE_CYCLES;
+    localparam int AT_OUTPUT  = AT_SAMPLE + SAMPLE_CYCLES + 1;
+    localparam int AT_SLEEP   = AT_OUTPUT + OUTPUT_CYCLES;
+    localparam int AT_RELEASE = AT_SLEEP + SLEEP_CYCLES + PARK_CYCLES;
+    localparam int AT_IDLE    = AT_RELEASE + RELEASE_CYCLES;
+
+    // ---- device under test --------------------------------------------------
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start = 1'b0;
+    logic [1:0] row = 2'd0;
+
+    logic       en, clamp, sample, bot, ecl, valid;
+    logic [3:0] sel, rstn, rsts, hold;
+
+    seq dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .start  (start),
+        .row    (row),
+        .en     (en),
+        .sel    (sel),
+        .rstn   (rstn),
+        .rsts   (rsts),
+        .hold   (hold),
+        .clamp  (clamp),
+        .sample (sample),
+        .bot    (bot),
+        .ecl    (ecl),
+        .valid  (valid)
+    );
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    // ---- reference ----------------------------------------------------------
+
+    // The reference counts edges from the start it takes and knows nothing of
+    // the device's phase register.
+    bit         busy = 1'b0;
+    int         cycle = 0;
+    int         armed = 0;
+    logic [1:0] read_row = 2'd0;
+    int         reads_taken = 0;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy  = 1'b0;
+            cycle = 0;
+            armed = 0;
+        end else begin
+            if (busy) begin
+                cycle = cycle + 1;
+                if (cycle == AT_IDLE) busy = 1'b0;
+            end else if (armed >= ARM_EDGES && start) begin
+                busy        = 1'b1;
+                cycle       = 0;
+                read_row    = row;
+                reads_taken = reads_taken + 1;
+            end
+            if (armed < ARM_EDGES) armed = armed + 1;
+        end
+    end
+
+    function automatic bit spans(input int t, input int first, input int stop);
+        return t >= first && t < stop;
+    endfunction
+
+    // Lines in the order {en, clamp, sample, bot, ecl, valid, sel, rstn, rsts, hold}
+    function automatic logic [21:0] expected();
+        logic [3:0] one_hot;
+        logic       row_on, row_hold_low, row_rstn, row_rsts;
+        logic       clamp_on, sample_on, bot_on, ecl_on, valid_on;
+
+        if (!busy)
+            return {1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 4'b0000, 4'b0000, 4'b0000, 4'b1111};
+
+        one_hot      = 4'b0001 << read_row;
+        row_on       = spans(cycle, 0, AT_SLEEP);
+        clamp_on     = spans(cycle, 0, AT_CLAMP);
+        sample_on    = spans(cycle, 0, AT_SAMPLE + 1);
+        bot_on       = !spans(cycle, AT_SAMPLE, AT_SAMPLE + SAMPLE_CYCLES);
+        row_hold_low = spans(cycle, AT_FLUSH, AT_LIFT + 1);
+        row_rstn     = spans(cycle, AT_FLUSH + 1, AT_RELEASE);
+        row_rsts     = spans(cycle, AT_FLUSH + 1, AT_LIFT);
+        ecl_on       = spans(cycle, AT_FLUSH + 1, AT_SLEEP);
+        valid_on     = spans(cycle, AT_OUTPUT, AT_SLEEP);
+
+        return {row_on, clamp_on, sample_on, bot_on, ecl_on, valid_on,
+                row_on ? one_hot : 4'b0000,
+                row_rstn ? one_hot : 4'b0000,
+                row_rsts ? one_hot : 4'b0000,
+                row_hold_low ? ~one_hot : 4'b1111};
+    endfunction
+
+    // ---- checks -------------------------------------------------------------
+
+    int failures = 0;
+
+    function automatic string lines(input logic [21:0] v);
+        return $sformatf("en %b clamp %b sample %b bot %b ecl %b valid %b sel %b rstn %b rsts %b hold %b",
+                         v[21], v[20], v[19], v[18], v[17], v[16], v[15:12], v[11:8], v[7:4], v[3:0]);
+    endfunction
+
+    task automatic fail(input string what);
+        failures = failures + 1;
+        if (failures <= MAX_REPORT)
+            $display("FAIL at %0t ps (read %0d, cycle %0d): %s", $time, reads_taken, cycle, what);
+    endtask
+
+    task automatic check_lines();
+        logic [21:0] got, want;
+
+        got  = {en, clamp, sample, bot, ecl, valid, sel, rstn, rsts, hold};
+        want = expected();
+
+        if ($isunknown(got))
+            fail($sformatf("unknown output: %s", lines(got)));
+        else if (got !== want)
+            fail($sformatf("got  %s\n      want %s", lines(got), lines(want)));
+
+        if (valid === 1'b1 && bot !== 1'b1)
+            fail("valid high while bot is open");
+
+        for (int i = 0; i < 4; i++)
+            if (rstn[i] === 1'b1 && rsts[i] === 1'b1 && hold[i] === 1'b1)
+                fail($sformatf("row %0d: rstn and rsts high with hold high", i));
+    endtask
+
+    // Outputs are registered, so the middle of the low clock phase sees every
+    // cycle settled.
+    always @(negedge clk) check_lines();
+
+    // ---- stimulus -----------------------------------------------------------
+
+    task automatic cycles(input int n);
+        repeat (n) @(negedge clk);
+    endtask
+
+    // Start and row change at the falling edge, half a cycle from the
+    // sampling edge. The row input is scrambled after start to show that the
+    // read keeps the latched row.
+    task automatic pulse_start(input logic [1:0] r);
+        @(negedge clk);
+        start = 1'b1;
+        row   = r;
+        @(negedge clk);
+        start = 1'b0;
+        row   = ~r;
+    endtask
+
+    task automatic read_and_wait(input logic [1:0] r);
+        pulse_start(r);
+        cycles(AT_IDLE + 4);
+    endtask
+
+    // Asserts rst_n between edges, away from the clock, and checks the idle
+    // lines before the next edge.
+    task automatic reset_pulse(input int low_cycles);
+        @(posedge clk);
+        #(0.3 * PERIOD_NS);
+        rst_n = 1'b0;
+        #1;
+        check_lines();
+        cycles(low_cycles);
+        #(0.2 * PERIOD_NS);
+        rst_n = 1'b1;
+    endtask
+
+    initial begin
+        cycles(3);
+        #(0.2 * PERIOD_NS);
+        rst_n = 1'b1;
+        cycles(4);
+
+        // one read of each row
+        for (int r = 0; r < 4; r++) read_and_wait(2'(r));
+
+        // start while busy: at wake, at flush, at the sample edge and in sleep
+        pulse_start(2'd1);
+        cycles(10);
+        pulse_start(2'd3);
+        cycles(AT_FLUSH - 13);
+        pulse_start(2'd0);
+        cycles(AT_SAMPLE - AT_FLUSH - 2);
+        pulse_start(2'd2);
+        cycles(AT_SLEEP - AT_SAMPLE - 2);
+        pulse_start(2'd2);
+        cycles(8);
+
+        // start held high repeats reads back to back
+        @(negedge clk);
+        start = 1'b1;
+        row   = 2'd3;
+        cycles(2 * (AT_IDLE + 1) + 3);
+        start = 1'b0;
+        cycles(AT_IDLE + 4);
+
+        // reset in flush, in the sample window and while valid
+        pulse_start(2'd2);
+        cycles(AT_FLUSH + 3);
+        reset_pulse(3);
+        cycles(8);
+
+        pulse_start(2'd1);
+        cycles(AT_SAMPLE);
+        reset_pulse(1);
+        cycles(8);
+
+        pulse_start(2'd0);
+        cycles(AT_OUTPUT + 2);
+        reset_pulse(2);
+        cycles(8);
+
+        // start held through reset release waits for the synchroniser
+        pulse_start(2'd3);
+        cycles(AT_RELEASE);
+        @(posedge clk);
+        #(0.3 * PERIOD_NS);
+        rst_n = 1'b0;
+        start = 1'b1;
+        row   = 2'd2;
+        cycles(2);
+        #(0.2 * PERIOD_NS);
+        rst_n = 1'b1;
+        cycles(3);
+        start = 1'b0;
+        cycles(AT_IDLE + 4);
+
+        // a clean read after the reset tests
+        read_and_wait(2'd1);
+
+        if (reads_taken != 14)
+            fail($sformatf("%0d reads taken, 14 expected", reads_taken));
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
