@@ -72,15 +72,29 @@ let ratio      = i_plain / i_stacked
 let floor_share = i_floor / i_plain
 print vhold_v plain_fa stacked_fa floor_fa ratio floor_share
 
-* Reset-path current of the stacked pixel from 20 mV below VHOLD up to 1.4 V.
-* The plain and floor pixels follow the swept node, and the floor current is
-* subtracted: that leaves M1a's own current and cancels the sweep's iteration
-* error, which at this gmin reaches pA on every forced node alike.
-let start = vh - 0.02
-dc vsweep $&start 1.4 0.01
-let istk = (i(eflr) - i(vstk)) * 1e15
-let sweep_low_fa = istk[0]
-let sweep_peak_fa = vecmax(abs(istk))
+* Reset-path current of the stacked pixel from 20 mV below VHOLD up to 1.4 V,
+* one operating point a step at gmin 1e-15 S, the specification's bound: a .dc
+* sweep loses its way between steps at these currents. The plain and floor
+* pixels follow the swept node, and the floor current is subtracted, which
+* leaves M1a's own current and cancels the small error that an operating point
+* leaves on every forced node alike.
+option gmin=1e-15 itl1=1000
+set vhold = $&vh
+set low = 0
+set peak = 0
+foreach step -0.02 -0.01 0 0.01 0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.26
+  let vnode = $vhold + $step
+  alter vsweep dc = $&vnode
+  op
+  let istk = (i(eflr) - i(vstk)) * 1e15
+  if $step < -0.015
+    set low = $&istk
+  end
+  let larger = max(abs(istk), $peak)
+  set peak = $&larger
+end
+let sweep_low_fa = $low
+let sweep_peak_fa = $peak
 print sweep_low_fa sweep_peak_fa
 .endc
 .end

@@ -17,7 +17,8 @@ Vddl vddl 0 {vddl}
 * Row 0 selected, awake, CLAMP open, SAMPLE and BOT closed
 Vhigh high 0 {vddl}
 Ren  high en 500
-Rsel0 high sel0 500
+Vsel sels 0 {vddl}
+Rsel0 sels sel0 500
 Vsample samples 0 {vddl}
 Rsa  samples sample 500
 Rbot high bot 500
@@ -39,13 +40,18 @@ Rr2  0 rs2 500
 Rr3  0 rs3 500
 Rec  0 ecl 500
 
-* ---- read pixel held at its reset level --------------------------------------
-* The source removes the pixel's own reset kT/C, which the figure excludes
-Vpix pix0 0 {vpix} ac 1
+* ---- read pixel at its reset level -------------------------------------------
+* Held through a noiseless 1 Tohm, which leaves out the pixel's own reset kT/C
+* (the figure excludes it) and lets an AC current into the node find the
+* capacitance that the read sees, with the selected follower bootstrapping
+* its gate
+Vpix pixs 0 {vpix}
+Rpix pixs pix0 1e12 noisy = 0
+Ipix 0 pix0 dc 0 ac 1
 Vlight light 0 0
-Xpc1 pix1 light 0 photocond
-Xpc2 pix2 light 0 photocond
-Xpc3 pix3 light 0 photocond
+Vdark1 pix1 0 {vpix}
+Vdark2 pix2 0 {vpix}
+Vdark3 pix3 0 {vpix}
 
 * Noiseless DC paths for the floating CDS nodes; 1 Tohm leaves the .ac and the
 * noise bands untouched
@@ -62,35 +68,21 @@ Xcol vdd vddl 0 vout pix0 pix1 pix2 pix3 en sel0 sel1 sel2 sel3
 + rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl column
 Cadc vout 0 2p
 
-* ---- node capacitance: a second tile, integrating, driven by current ---------
-Vhold2 hold2 0 {vdd}
-Xnode pixn n1 n2 n3 coln 0 0 0 0 0 0 0 0 hold2 hold2 hold2 hold2
-+ vdd vdd vdd vdd 0 xcol.vhold xcol.vclip 0 pixtile
-Xpcn pixn light 0 photocond
-Rpixn pixn 0 1e15 noisy = 0
-Rn1x n1 0 1e15 noisy = 0
-Rn2x n2 0 1e15 noisy = 0
-Rn3x n3 0 1e15 noisy = 0
-Rcoln coln 0 1e9
-In 0 pixn dc 0 ac 1
-
 .control
 * ---- sampling state: read gain, node capacitance, column noise --------------
 op
 let kt = 1.380649e-23 * v(kelvin)
 set kt = $&kt
+let logic_high = v(vddl)
+set logic_high = $&logic_high
 ac lin 1 10k 10k
-let gain = abs(v(vout))
+let gain = abs(v(vout) / v(pix0))
 let gcds = abs(v(xcol.y) / v(xcol.col))
-let node_ff = 1 / (2 * pi * 10k * abs(v(pixn))) * 1e15
-let uv_per_e = gain * 1.602e-19 / (node_ff * 1e-15) * 1e6
+set gain = $&gain
 set gcds = $&gcds
-set node_ff = $&node_ff
-set uv_per_e = $&uv_per_e
 
 * Capacitance held at X when CLAMP opens
-alter @vpix[acmag] = 0
-alter @in[acmag] = 0
+alter @ipix[acmag] = 0
 alter @ix[acmag] = 1
 ac lin 1 100k 100k
 let cx_ff = 1 / (2 * pi * 100k * abs(v(xcol.xcds.x))) * 1e15
@@ -99,21 +91,33 @@ set cx_ff = $&cx_ff
 * Follower and load noise at COL, from 1 / (2 pi tcds) = 84 kHz up, where the
 * two samples of a read no longer cancel it
 alter @ix[acmag] = 0
-alter @vpix[acmag] = 1
-noise v(xcol.col) vpix dec 20 84k 1g
+noise v(xcol.col) ipix dec 20 84k 1g
 let col_uv = onoise_total * 1e6
 set col_uv = $&col_uv
 
+* ---- integrating state: the node capacitance that collects the charge --------
+* The gain is referred to the deselected node, which leaves out the follower
+* bootstrapping its own gate during the read: the estimate errs high
+alter vsel dc = 0
+alter @ipix[acmag] = 1
+op
+ac lin 1 10k 10k
+let node_ff = 1 / (2 * pi * 10k * abs(v(pix0))) * 1e15
+let uv_per_e = $gain * 1.602e-19 / (node_ff * 1e-15) * 1e6
+set node_ff = $&node_ff
+set uv_per_e = $&uv_per_e
+alter vsel dc = $logic_high
+alter @ipix[acmag] = 0
+
 * ---- output state: held capacitance at Y and buffer noise --------------------
 alter vsample dc = 0
-alter @vpix[acmag] = 0
 alter @iy[acmag] = 1
 op
 ac lin 1 100k 100k
 let cy_ff = 1 / (2 * pi * 100k * abs(v(xcol.y))) * 1e15
 set cy_ff = $&cy_ff
 alter @iy[acmag] = 0
-noise v(vout) vpix dec 20 1k 1g
+noise v(vout) ipix dec 20 1k 1g
 let ota_uv = onoise_total * 1e6
 
 * ---- sum at the output, referred to the node ---------------------------------

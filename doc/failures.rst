@@ -1,0 +1,179 @@
+.. ============================================================================
+.. failures.rst  design failures met, with cause and fix
+.. ============================================================================
+
+===============
+Design failures
+===============
+
+Each failure below was met in simulation while the first cut was built. The
+bench and corner that showed it are given with it.
+
+1. Pixel
+========
+
+1.1 Node pulled below X after release
+-------------------------------------
+
+The first sequence released M1a with the row still selected. On deselect the
+follower's source fell from its read level (about 1.1 V) and, through the
+follower's gate capacitance, pulled PIX about 250 mV below X (frame bench, tt:
+sleep margin -246 mV). M1a then conducted from X into the node and the node
+rose 720 mV in the next millisecond.
+
+Fix: a minimum NMOS gated by SELB parks the follower source at ground while the
+row is deselected, and the sequencer keeps M1a on through the reset sample,
+deselects the row, waits four cycles (PARK) and only then releases M1a
+(RELEASE). The source now falls while the node is still tied to X, and the
+release lands 8 mV above X (frame bench, tt).
+
+1.2 Floating pixel nodes stop the operating point
+-------------------------------------------------
+
+Every pixel node is connected only through its clip diode, the off reset
+device and gate capacitance, so ngspice's operating point failed in the
+column benches ("trouble with dparea-instance ... xdclip") once holdref was
+transistor level.
+
+Fix: the transient benches start from an all-zero state (uic) with the
+supplies ramping up in 200 ns, which also exercises both references' start-up
+in every run.
+
+2. Benches
+==========
+
+2.1 Time reversal in the co-simulation
+--------------------------------------
+
+A sequencer clock generated inside the d_cosim wrapper scheduled its own
+events, and whenever ngspice rejected a time step after one of them, Icarus
+reported time reversal, which voids the run. A free-running analog clock
+avoided that but forced every idle cycle's edges into the solver.
+
+Fix: the benches drive the clock as one PULSE burst per read (150 cycles each),
+so the solver steps freely between reads.
+
+2.2 Leakage sweep lost in iteration error
+-----------------------------------------
+
+At gmin 1e-18 S a .dc sweep of the stacked pixel's node gave nA errors with
+changing sign, and one operating point a step left a few pA on an odd step.
+The error was common to every forced node.
+
+Fix: the plain and floor pixels follow the swept node, the floor current is
+subtracted, and the sweep runs at gmin 1e-15 S, the specification's bound.
+The ratio itself stays at gmin 1e-18 S.
+
+2.3 Photocurrent per lux
+------------------------
+
+The plan's 79 fA per lux at unity quantum efficiency does not follow from
+4.09e15 photons/(s m2 lux) over 400 um2, which gives 1.64e6 photons/s, or
+262 fA. The photoconductor model uses the computed figure and states a quantum
+efficiency of 0.3. The benches set charge directly, so no gain figure depends
+on it.
+
+3. Bias and buffer
+==================
+
+3.1 Bias current on rhigh
+-------------------------
+
+With rhigh the constant-gm current was 0.61 times typical at ss_cold and 2.0
+times at ff_hot, because rhigh moves by about 33% over corners. On rppd it
+spans 0.81 to 1.29 times.
+
+3.2 Clamp reference drift
+-------------------------
+
+Once the core was on rppd, a drop on rhigh in the clamp reference drifted the
+wrong way. A gate-source multiplier plus a drop on rppd now cancel.
+
+3.3 Divider inside the clamp follower loop
+------------------------------------------
+
+VCLAMP as 1.47 times the reference, with the divider inside the follower's
+loop, put a pole near the loop bandwidth, and a feed-forward capacitor left a
+2 us tail at ss. The gain moved into the reference branch and the follower is
+unity gain.
+
+3.4 Start-up overshoot
+----------------------
+
+A strong kick device (1u/1u) dragged VP to 1.4 V and the reference overshot to
+3.2 V. The kick is now 0.3u/2u.
+
+3.5 Buffer gain at a low output
+-------------------------------
+
+At 0.3 V output and ff_hot the gain fell to 61 dB, with the output NMOS in
+triode. Doubling the output NMOS and the first-stage load, at the same 7:1
+ratio, gives 74 dB or more.
+
+3.6 Buffer bandwidth
+--------------------
+
+With a 2.5 pF Miller capacitor the GBW was 3.6 MHz at ss. 1.2 pF gives
+6.4 MHz with 71 degrees of phase margin.
+
+4. Hold and clip reference
+==========================
+
+4.1 Clip amplifier could not turn its shunt off
+-----------------------------------------------
+
+The NMOS-input amplifier's output could not go below its tail node (about
+1.6 V), so the shunt never turned off and VCLIP sat at 1.1 V. The input pair is
+now PMOS with an NMOS mirror load.
+
+4.2 Reference current too high
+------------------------------
+
+The current divider with 1u/20u devices drew about 15 nA a branch, 124 nA in
+all. 0.5u/60u devices draw about 1.7 nA a branch.
+
+4.3 Clip divider lost its ratio when cold
+-----------------------------------------
+
+The PMOS stack carries only pA and was still 180 mV off after 2 ms at ss_cold.
+A 7:4 MIM divider now sits in parallel.
+
+4.4 Slow start of VHOLD and VCLIP
+---------------------------------
+
+The hold-gate node (about 0.8 pF of 2 um gates) charged at nA, and VHOLD was at
+59% 1 us after a slow ramp; L = 1 um devices bring it to 98%. VCLIP's nA
+pull-up needed 0.3 to 0.5 ms to charge its line (start ratio 0.5 to 0.7); a
+MIM from VDD at the 7/11 ratio and a catch follower fix it. The clip loop's
+Miller capacitor then fought the supply ramp, which a MIM into a
+diode-connected NMOS, mirrored onto the shunt gate, cancels.
+
+4.5 Clip loop ringing
+---------------------
+
+With 0.5 pF of slew load and about 1.7 nA the clip loop peaked 117 mV above
+VCLIP; a faster loop rang at idle. The present compromise still peaks 83 to
+91 mV when 100 nA ramps in over 10 us, and is open.
+
+5. Logic and drivers
+====================
+
+5.1 Level-shifter edges too fast
+--------------------------------
+
+The first output buffers gave 1.3 to 2 ns edges into 0.5 pF. A 0.5u/1.2u final
+stage gives 5 to 8 ns.
+
+5.2 Sequencer bench missed a changed default
+--------------------------------------------
+
+The first testbench passed its own phase lengths into the sequencer, so a
+changed default in the RTL went unseen. The bench now runs the sequencer on
+its defaults and keeps its own copy of the table.
+
+5.3 Slow detailed routing
+-------------------------
+
+The stock flow's routing tracks miss the sg13g2 cells' pins, and detailed
+routing took 358 s. Tracks at 0.48 um by 0.42 um on Metal1 to Metal5 and a
+0.3 layer adjustment bring it to 63 s.
