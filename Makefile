@@ -22,7 +22,8 @@ build/rtl/seq_cosim.vvp: rtl/seq_cosim.v rtl/seq.sv
 # ---- main job: one whole-column frame at typical, and its plot ---------------
 frame: rtl
 	signoff sim $(CONFIG) frame --corner $(CORNER)
-	$(PYTHON) bench/plot_frame.py build/signoff/column.sim.frame/spec doc/frame_read.png
+	$(PYTHON) bench/plot_frame.py build/signoff/column.sim.frame/spec/frame/$(CORNER) \
+	    doc/frame_read.png "signoff sim frame, $(CORNER)"
 
 # ---- tests -------------------------------------------------------------------
 unit:
@@ -44,12 +45,12 @@ pending:
 
 test: rtl unit seq-bench signoff pending
 
-# ---- long runs, recorded in doc/runs/ -----------------------------------------
+# ---- long runs outside CI, recorded in doc/runs -------------------------------
 dark100ms: rtl
 	bash bench/long/dark100ms.sh
 
 lux-sweep: rtl
-	bash bench/long/lux_sweep.sh
+	bash bench/long/luxsweep.sh
 
 clean:
 	rm -rf build

@@ -5,6 +5,11 @@ frame: whole column with its sequencer, four photoconductors, three reads
 .include readout.spice
 
 .param vdd = 3.3 vddl = 1.2
+* The 1 ms sleep drift is a few fA into a few fF: the default gmin of 1 pS
+* across the clip diode and junctions alone would charge the node by
+* hundreds of mV, so gmin is held at the specification's bound and abstol
+* below it
+.option gmin = 1e-15 abstol = 1e-15
 .param qe = 0.3 lux0 = 2000 lux1 = 1000 lux2 = 3000 lux3 = {1000 * lux0}
 * Read pixel's exposures: 10 us before read 1, 20 us before reads 2 and 3.
 * Pixel 3 is lit 1000 times brighter than the read pixel before read 3 only.

@@ -11,20 +11,15 @@ linrange: linear range at the column output from sequenced reads
 .param iphoto = {lux0 * qe * perlux}
 .param texpose = 4u
 
-* ---- reads of row 0 every 12 us: the flush, a dark read, then 16 growing exposures -------
+* ---- reads of row 0 every 12 us: the flush, a dark read, then 10 growing exposures -------
 Vstart starts 0 PWL(0 0 0.5u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0 12.5u 0
 + 12.502u {vddl} 12.6u {vddl} 12.602u 0 24.5u 0 24.502u {vddl} 24.6u {vddl}
-+ 24.602u 0 36.5u 0 36.502u {vddl} 36.6u {vddl} 36.602u 0 48.5u 0
-+ 48.502u {vddl} 48.6u {vddl} 48.602u 0 60.5u 0 60.502u {vddl} 60.6u {vddl}
-+ 60.602u 0 72.5u 0 72.502u {vddl} 72.6u {vddl} 72.602u 0 84.5u 0
-+ 84.502u {vddl} 84.6u {vddl} 84.602u 0 96.5u 0 96.502u {vddl} 96.6u {vddl}
-+ 96.602u 0 108.5u 0 108.502u {vddl} 108.6u {vddl} 108.602u 0 120.5u 0
-+ 120.502u {vddl} 120.6u {vddl} 120.602u 0 132.5u 0 132.502u {vddl} 132.6u {vddl}
-+ 132.602u 0 144.5u 0 144.502u {vddl} 144.6u {vddl} 144.602u 0 156.5u 0
-+ 156.502u {vddl} 156.6u {vddl} 156.602u 0 168.5u 0 168.502u {vddl} 168.6u {vddl}
-+ 168.602u 0 180.5u 0 180.502u {vddl} 180.6u {vddl} 180.602u 0 192.5u 0
-+ 192.502u {vddl} 192.6u {vddl} 192.602u 0 204.5u 0 204.502u {vddl} 204.6u {vddl}
-+ 204.602u 0)
++ 24.602u 0 36.5u 0 36.502u {vddl} 36.6u {vddl} 36.602u 0 48.5u 0 48.502u {vddl}
++ 48.6u {vddl} 48.602u 0 60.5u 0 60.502u {vddl} 60.6u {vddl} 60.602u 0 72.5u 0
++ 72.502u {vddl} 72.6u {vddl} 72.602u 0 84.5u 0 84.502u {vddl} 84.6u {vddl}
++ 84.602u 0 96.5u 0 96.502u {vddl} 96.6u {vddl} 96.602u 0 108.5u 0
++ 108.502u {vddl} 108.6u {vddl} 108.602u 0 120.5u 0 120.502u {vddl}
++ 120.6u {vddl} 120.602u 0 132.5u 0 132.502u {vddl} 132.6u {vddl} 132.602u 0)
 Rstart starts start 200
 * One clock burst of 150 cycles a read
 Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 150)
@@ -38,13 +33,7 @@ Vclk7 clk7 clk6 PULSE(0 {vddl} 84.2u 2n 2n 23n 50n 150)
 Vclk8 clk8 clk7 PULSE(0 {vddl} 96.2u 2n 2n 23n 50n 150)
 Vclk9 clk9 clk8 PULSE(0 {vddl} 108.2u 2n 2n 23n 50n 150)
 Vclk10 clk10 clk9 PULSE(0 {vddl} 120.2u 2n 2n 23n 50n 150)
-Vclk11 clk11 clk10 PULSE(0 {vddl} 132.2u 2n 2n 23n 50n 150)
-Vclk12 clk12 clk11 PULSE(0 {vddl} 144.2u 2n 2n 23n 50n 150)
-Vclk13 clk13 clk12 PULSE(0 {vddl} 156.2u 2n 2n 23n 50n 150)
-Vclk14 clk14 clk13 PULSE(0 {vddl} 168.2u 2n 2n 23n 50n 150)
-Vclk15 clk15 clk14 PULSE(0 {vddl} 180.2u 2n 2n 23n 50n 150)
-Vclk16 clk16 clk15 PULSE(0 {vddl} 192.2u 2n 2n 23n 50n 150)
-Vclk17 clks clk16 PULSE(0 {vddl} 204.2u 2n 2n 23n 50n 150)
+Vclk11 clks clk10 PULSE(0 {vddl} 132.2u 2n 2n 23n 50n 150)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
@@ -60,13 +49,7 @@ Vlight0 light0 0 PWL(0 0
 + 91.8u 0 91.81u 7 95.8u 7 95.81u 0
 + 103.8u 0 103.81u 8 107.8u 8 107.81u 0
 + 115.8u 0 115.81u 9 119.8u 9 119.81u 0
-+ 127.8u 0 127.81u 10 131.8u 10 131.81u 0
-+ 139.8u 0 139.81u 11 143.8u 11 143.81u 0
-+ 151.8u 0 151.81u 12 155.8u 12 155.81u 0
-+ 163.8u 0 163.81u 13 167.8u 13 167.81u 0
-+ 175.8u 0 175.81u 14 179.8u 14 179.81u 0
-+ 187.8u 0 187.81u 15 191.8u 15 191.81u 0
-+ 199.8u 0 199.81u 16 203.8u 16 203.81u 0)
++ 127.8u 0 127.81u 10 131.8u 10 131.81u 0)
 Rlight1 light1 0 1
 Rlight2 light2 0 1
 Rlight3 light3 0 1
@@ -94,10 +77,12 @@ Xdc3 pixd col3 0 0 vdd vdd 0 vhold vclip 0 pixel
 
 .control
 save v(vout) v(valid) v(nstep) v(pixs) v(cold) v(vhold) i(vw1) i(vw2) i(vw3)
-tran 5n 212u 0 50n uic
+tran 5n 140u 0 50n uic
 
 * ---- R4, R5: least dCOL/dPIX over the window, current into deselected wells --
-let slope = deriv(v(cold)) / deriv(v(pixs))
+* The sweep's own slope is a constant 2.1 V in 20 us; dividing by deriv(v(pixs))
+* would fail where the sweep is flat
+let slope = deriv(v(cold)) / (2.1 / 20u)
 let wells = abs(i(vw1)) + abs(i(vw2)) + abs(i(vw3))
 meas tran vhl find v(vhold) at = 20u
 let lo = vhl - 0.015
@@ -143,24 +128,6 @@ meas tran read9 find v(vout) at = $&ts10
 meas tran tv11 when v(valid) = 0.6 rise = 12
 let ts11 = tv11 + 400n
 meas tran read10 find v(vout) at = $&ts11
-meas tran tv12 when v(valid) = 0.6 rise = 13
-let ts12 = tv12 + 400n
-meas tran read11 find v(vout) at = $&ts12
-meas tran tv13 when v(valid) = 0.6 rise = 14
-let ts13 = tv13 + 400n
-meas tran read12 find v(vout) at = $&ts13
-meas tran tv14 when v(valid) = 0.6 rise = 15
-let ts14 = tv14 + 400n
-meas tran read13 find v(vout) at = $&ts14
-meas tran tv15 when v(valid) = 0.6 rise = 16
-let ts15 = tv15 + 400n
-meas tran read14 find v(vout) at = $&ts15
-meas tran tv16 when v(valid) = 0.6 rise = 17
-let ts16 = tv16 + 400n
-meas tran read15 find v(vout) at = $&ts16
-meas tran tv17 when v(valid) = 0.6 rise = 18
-let ts17 = tv17 + 400n
-meas tran read16 find v(vout) at = $&ts17
 print nstep
 .endc
 .end

@@ -49,6 +49,8 @@ Vpix pixs 0 {vpix}
 Rpix pixs pix0 1e12 noisy = 0
 Ipix 0 pix0 dc 0 ac 1
 Vlight light 0 0
+* The film's 1.5 fF loads the read node; its dark current is held by Vpix
+Xpc0 pix0 light 0 photocond
 Vdark1 pix1 0 {vpix}
 Vdark2 pix2 0 {vpix}
 Vdark3 pix3 0 {vpix}
@@ -73,12 +75,16 @@ Cadc vout 0 2p
 op
 let kt = 1.380649e-23 * v(kelvin)
 set kt = $&kt
-let logic_high = v(vddl)
-set logic_high = $&logic_high
 ac lin 1 10k 10k
 let gain = abs(v(vout) / v(pix0))
 let gcds = abs(v(xcol.y) / v(xcol.col))
-set gain = $&gain
+* Both samples of a read are taken with the row selected, and the node's
+* charge is kept through select and deselect, so the gain per electron is
+* that of the selected node, the follower bootstrapping part of its gate
+let node_ff = 1 / (2 * pi * 10k * abs(v(pix0))) * 1e15
+let uv_per_e = gain * 1.602e-19 / (node_ff * 1e-15) * 1e6
+set node_ff = $&node_ff
+set uv_per_e = $&uv_per_e
 set gcds = $&gcds
 
 * Capacitance held at X when CLAMP opens
@@ -94,20 +100,6 @@ alter @ix[acmag] = 0
 noise v(xcol.col) ipix dec 20 84k 1g
 let col_uv = onoise_total * 1e6
 set col_uv = $&col_uv
-
-* ---- integrating state: the node capacitance that collects the charge --------
-* The gain is referred to the deselected node, which leaves out the follower
-* bootstrapping its own gate during the read: the estimate errs high
-alter vsel dc = 0
-alter @ipix[acmag] = 1
-op
-ac lin 1 10k 10k
-let node_ff = 1 / (2 * pi * 10k * abs(v(pix0))) * 1e15
-let uv_per_e = $gain * 1.602e-19 / (node_ff * 1e-15) * 1e6
-set node_ff = $&node_ff
-set uv_per_e = $&uv_per_e
-alter vsel dc = $logic_high
-alter @ipix[acmag] = 0
 
 * ---- output state: held capacitance at Y and buffer noise --------------------
 alter vsample dc = 0

@@ -39,8 +39,12 @@ XRB    RG    VSS   VSS  rhigh    w=0.5u l=340u
 * ---- clamp follower -----------------------------------------------------------
 * The output side of the pair and mirror is doubled, so the follower sources
 * twice its tail current while slewing up from power-down.
+* Four tail units: COL rising through Cc during wake pushes about 0.4 uA into
+* VCLAMP, which the follower must hold to 1 mV
 XMFT1  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
 XMFT2  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
+XMFT3  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
+XMFT4  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
 XMF1   FM    VREF  FT    VSS  sg13_hv_nmos w=10u  l=1u
 XMF2A  VCLAMP VCLAMP FT  VSS  sg13_hv_nmos w=10u  l=1u
 XMF2B  VCLAMP VCLAMP FT  VSS  sg13_hv_nmos w=10u  l=1u

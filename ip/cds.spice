@@ -11,9 +11,11 @@ XCc2 X COL cap_cmim w=21.6u l=21.6u
 XCc3 X COL cap_cmim w=21.6u l=21.6u
 
 * ---- clamp switch ------------------------------------------------------------
-* Small transmission gate: charge injection lands on X before the reset level
-XMcn X CLAMP  VCLAMP VSS sg13_hv_nmos w=0.3u l=0.45u
-XMcp X CLAMPB VCLAMP VDD sg13_hv_pmos w=0.6u l=0.4u
+* Wide enough that COL's rise through Cc during wake drops under 1 mV across
+* it at ss_cold; its charge injection lands on X before the reset level and
+* is the same on every read
+XMcn X CLAMP  VCLAMP VSS sg13_hv_nmos w=2u   l=0.45u
+XMcp X CLAMPB VCLAMP VDD sg13_hv_pmos w=6u   l=0.4u
 
 * ---- sample switch -----------------------------------------------------------
 XMsn X SAMPLE  Y VSS sg13_hv_nmos w=0.3u l=0.45u
