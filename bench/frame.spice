@@ -100,9 +100,11 @@ print vout_y_mv vout_y_spread_mv
 * ---- R2: release level, sleep margin and 1 ms drift of pixel 0 --------------
 let gap = v(pix0) - v(xcol.xtile.xpix0.x)
 meas tran tf3 when v(valid) = 0.6 fall = 3
-let trel = tf3 + 2u
-meas tran release_mv find gap at = $&trel
-let release_mv = release_mv * 1e3
+* RSTN has ramped down 0.6 us after valid falls; the next exposure starts
+* 1.1 us after it, so the level is taken in between
+let trel = tf3 + 0.9u
+meas tran release_v find gap at = $&trel
+let release_mv = release_v * 1e3
 meas tran margin min gap from = 100u to = 1.1m
 let sleep_margin_mv = margin * 1e3
 meas tran pstart find v(pix0) at = 100u

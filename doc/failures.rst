@@ -18,14 +18,32 @@ bench and corner that showed it are given with it.
 The first sequence released M1a with the row still selected. On deselect the
 follower's source fell from its read level (about 1.1 V) and, through the
 follower's gate capacitance, pulled PIX about 250 mV below X (frame bench, tt:
-sleep margin -246 mV). M1a then conducted from X into the node and the node
-rose 720 mV in the next millisecond.
+sleep margin -246 mV), where M1a conducts from X into the node.
 
 Fix: a minimum NMOS gated by SELB parks the follower source at ground while the
 row is deselected, and the sequencer keeps M1a on through the reset sample,
 deselects the row, waits four cycles (PARK) and only then releases M1a
-(RELEASE). The source now falls while the node is still tied to X, and the
-release lands 8 mV above X (frame bench, tt).
+(RELEASE). The source now falls while the node is still tied to X.
+
+This did not close the fault, for two reasons.
+
+The release itself lands below X. The frame bench first read the release
+2 us after valid fell, when the next exposure had already lit the node, and
+printed 6 mV above X. Taken before the light, and in the 100 ms dark run, the
+release is 19 mV below X at ss_cold and 25 mV below at ff_hot. The cause is
+M1a's gate overlap, which still couples the last part of the RSTN edge into
+the node after the channel has cut off. A slower edge helps little (M1a and
+M1c alone at tt: 24 mV below X with a 300 ns fall, 16 mV with 10 us).
+
+When rows 1 and 2 are read after row 0, their electrodes fall by up to the
+clip level on reset, and through about 0.1 fF of coupling each they take
+PIX0 to 85 mV below X (frame bench, all three corners). M1a then passes
+current from X into the node until the node is back near X.
+
+The fault is open. Both parts need a release above X by about 120 mV, for
+example a lift through M1b from a VRST line driven above VHOLD during Lift,
+or a dummy on PIX driven by the complement of RSTN. Each changes the pixel's
+lines and goes through the plan's review first.
 
 1.2 Floating pixel nodes stop the operating point
 -------------------------------------------------
@@ -42,7 +60,25 @@ in every run.
 2. Benches
 ==========
 
-2.1 Time reversal in the co-simulation
+2.1 Sleep drift from gmin
+-------------------------
+
+The frame bench first showed the read pixel rising 883 mV in the millisecond
+after its release. The default gmin of 1 pS across the clip diode, which has
+about 2 V across it, and across the reset junctions charged the node by
+several pA. With gmin at 1e-15 S and abstol at 1e-15 A in the frame bench the
+drift is 2 mV (tt).
+
+2.2 Read noise referred to a node without its film
+--------------------------------------------------
+
+The noise bench first held the read node with a voltage source and then
+without the photoconductor's 1.5 fF, and referred the output noise to 36.6
+uV/e-, where the frame bench measures 25.7. The bench now loads the node with
+the film and refers the noise to the selected node, which gives 25.0 uV/e-
+beside the frame bench's 25.7.
+
+2.3 Time reversal in the co-simulation
 --------------------------------------
 
 A sequencer clock generated inside the d_cosim wrapper scheduled its own
@@ -53,7 +89,7 @@ avoided that but forced every idle cycle's edges into the solver.
 Fix: the benches drive the clock as one PULSE burst per read (150 cycles each),
 so the solver steps freely between reads.
 
-2.2 Leakage sweep lost in iteration error
+2.4 Leakage sweep lost in iteration error
 -----------------------------------------
 
 At gmin 1e-18 S a .dc sweep of the stacked pixel's node gave nA errors with
@@ -64,7 +100,7 @@ Fix: the plain and floor pixels follow the swept node, the floor current is
 subtracted, and the sweep runs at gmin 1e-15 S, the specification's bound.
 The ratio itself stays at gmin 1e-18 S.
 
-2.3 Photocurrent per lux
+2.5 Photocurrent per lux
 ------------------------
 
 The plan's 79 fA per lux at unity quantum efficiency does not follow from
@@ -116,6 +152,15 @@ ratio, gives 74 dB or more.
 With a 2.5 pF Miller capacitor the GBW was 3.6 MHz at ss. 1.2 pF gives
 6.4 MHz with 71 degrees of phase margin.
 
+3.7 Wake settling at ss_cold
+----------------------------
+
+The wake bench settled in 1.79 us at ss_cold against 1.5 us. While the load
+raises COL after select, about 0.4 uA flows through Cc into X, and the
+minimum clamp switch (about 20 kohm) and the VCLAMP follower each left
+several mV on VOUT at 1.5 us. The clamp switch is now 2u/6u and the
+follower's tail has four units, which gives 1.36 us.
+
 4. Hold and clip reference
 ==========================
 
@@ -154,6 +199,17 @@ diode-connected NMOS, mirrored onto the shunt gate, cancels.
 With 0.5 pF of slew load and about 1.7 nA the clip loop peaked 117 mV above
 VCLIP; a faster loop rang at idle. The present compromise still peaks 83 to
 91 mV when 100 nA ramps in over 10 us, and is open.
+
+4.6 Bright neighbour moves the read output
+------------------------------------------
+
+With pixel 3 at 1000 times the read pixel's light, 157 nA flows into VCLIP
+through its clip diode. VCLIP rises 122 mV within 5 us and undershoots by
+about 50 mV when the light stops, and the read node follows through its own
+clip diode's junction capacitance. The read output moved 1.30 mV against
+1 mV (frame bench, tt). A four times larger tail in the clip amplifier holds
+VCLIP at its level within the exposure but deepens the undershoot to 76 mV
+(holdref alone, tt), so the fault is open.
 
 5. Logic and drivers
 ====================

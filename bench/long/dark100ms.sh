@@ -7,7 +7,7 @@ cd "$(dirname "$0")/../.."
 mkdir -p doc/runs
 record=doc/runs/dark100ms.txt
 {
-    echo "dark100ms: signoff sim bench/long/long.toml dark100ms, schematic, $(date -u +%F)"
+    echo "Written by bench/long/dark100ms.sh (make dark100ms): signoff sim bench/long/long.toml dark100ms, schematic, $(date -u +%F)"
     for corner in ff_hot ss_cold; do
         signoff sim bench/long/long.toml dark100ms --corner "$corner" --samples 0 2>&1 \
             | grep -E "^dark100ms|^row|rror" || echo "dark100ms $corner: no figures"

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# luxsweep.sh  one pixel from 1 lux to 1e6 lux at typical
+# luxsweep.sh  one pixel from 1 lux to 1e6 lux
 # ==============================================================================
 set -euo pipefail
 cd "$(dirname "$0")/../.."
@@ -8,9 +8,9 @@ mkdir -p doc/runs
 record=doc/runs/luxsweep.txt
 corner=${CORNER:-tt}
 {
-    echo "luxsweep: signoff sim bench/long/long.toml luxsweep, schematic, $corner, $(date -u +%F)"
+    echo "Written by bench/long/luxsweep.sh (make lux-sweep): signoff sim bench/long/long.toml luxsweep, schematic, $corner, $(date -u +%F)"
     signoff sim bench/long/long.toml luxsweep --corner "$corner" --samples 0 2>&1 \
         | grep -E "^luxsweep|rror" || echo "luxsweep $corner: no figures"
-    grep -E "^(lux|vo|outs|rises|swing_v|hold_mv)" \
+    grep -E "^(out[0-9]|rises|swing_v|hold_mv) = " \
         "build/signoff/long.sim.luxsweep/spec/luxsweep/$corner/run.log" || true
 } | tee "$record"
