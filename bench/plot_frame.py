@@ -48,7 +48,7 @@ def main(argv):
         lower.text(-1, 1.1 * offset + 0.2, name.upper(), fontsize=7, ha="right")
     lower.set_yticks([])
     lower.set_xlabel("time (us)")
-    figure.suptitle(f"Whole column, three reads of pixel 0 (schematic, {argv[3]})", fontsize=9)
+    figure.suptitle(f"Whole column: four reads of pixel 0, then pixels 1 and 2 (schematic, {argv[3]})", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2])
     return 0

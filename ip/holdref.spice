@@ -72,27 +72,45 @@ XCDIVBOT3   DIVIDER4      VSS           cap_cmim      w=5u    l=5u
 XCDIVBOT4   DIVIDER4      VSS           cap_cmim      w=5u    l=5u
 
 * clip amplifier
+* VCLIP is on the output side of the pair, so CLIP_REF falls as VCLIP rises and
+* the follower below sinks more. The amplifier only trims the DC level.
 XMAMPTAIL   AMP_TAIL      BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
-XMAMPIN     AMP_MIRROR    VCLIP         AMP_TAIL      AMP_TAIL      sg13_hv_pmos  w=4u    l=2u
-XMAMPREF    CLIP_GATE     DIVIDER4      AMP_TAIL      AMP_TAIL      sg13_hv_pmos  w=4u    l=2u
+XMAMPIN     CLIP_REF      VCLIP         AMP_TAIL      AMP_TAIL      sg13_hv_pmos  w=4u    l=2u
+XMAMPREF    AMP_MIRROR    DIVIDER4      AMP_TAIL      AMP_TAIL      sg13_hv_pmos  w=4u    l=2u
 XMAMPLOAD   AMP_MIRROR    AMP_MIRROR    VSS           VSS           sg13_hv_nmos  w=1u    l=4u
-XMAMPOUT    CLIP_GATE     AMP_MIRROR    VSS           VSS           sg13_hv_nmos  w=1u    l=4u
-XCMILLER    CLIP_GATE     VCLIP         cap_cmim      w=13u   l=13u
+XMAMPOUT    CLIP_REF      AMP_MIRROR    VSS           VSS           sg13_hv_nmos  w=1u    l=4u
 
-* ramp clamp
-* On a supply ramp the Miller capacitor pushes current into CLIP_GATE, turns the
-* shunt on and drags VCLIP below the ratio that the line capacitors set. XCRAMP
-* and the mirror draw 1.5 times its displacement current out of CLIP_GATE, so
-* the cancellation holds at any ramp rate and vanishes when VDD is steady.
-XCRAMP      VDD           RAMP          cap_cmim      w=8u    l=8u
-XMRAMPDIODE RAMP          RAMP          VSS           VSS           sg13_hv_nmos  w=1u    l=1u
-XMRAMPCLAMP CLIP_GATE     RAMP          VSS           VSS           sg13_hv_nmos  w=1.5u  l=1u
+* reference start level
+* These capacitors compensate the amplifier. Their 1:2 split puts CLIP_REF at a
+* third of VDD on a fast ramp, near its settled level at every corner. If
+* CLIP_REF starts high, nothing sinks the pull-up current until the amplifier
+* has slewed it down, and VCLIP rises by up to 30%.
+XCREFTOP    VDD           CLIP_REF      cap_cmim      w=6u    l=6u
+XCREFBOT1   CLIP_REF      VSS           cap_cmim      w=6u    l=6u
+XCREFBOT2   CLIP_REF      VSS           cap_cmim      w=6u    l=6u
 
-* clip shunt and pull-up
-* The 1.75 pF from VDD against the 1 pF line load repeats the 7/11 ratio, so
-* VCLIP follows a supply ramp that the nanoampere pull-up could never charge.
-* XMCATCH lifts VCLIP to about 1.2 V soon after power-up and is off at the
-* regulated level, where its gate-source voltage is zero.
+* flipped follower
+* XMSENSE compares VCLIP at its source with CLIP_REF and drives the excess of its
+* current over the sink into SHUNT_GATE. That node holds only a few fF, so the
+* shunt takes up a bright pixel's current within a microsecond. The sink has its
+* own diode because its drain swing, coupled into BIAS_N, moved VHOLD by 0.7 mV.
+XMSINKREF   SINK_BIAS     BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
+* long for matching, narrow to keep its area off SHUNT_GATE
+XMSINKDIODE SINK_BIAS     SINK_BIAS     VSS           VSS           sg13_hv_nmos  w=0.5u  l=16u
+* minimum size because its drain loads SHUNT_GATE
+XMSENSE     SHUNT_GATE    CLIP_REF      VCLIP         VDD           sg13_hv_pmos  w=0.5u  l=0.5u
+* twice the diode for 3.4 nA, half the pull-up, to leave room for mismatch
+XMSENSESINK SHUNT_GATE    SINK_BIAS     VSS           VSS           sg13_hv_nmos  w=0.5u  l=8u
+* small gate for a fast SHUNT_GATE, still sinks 160 nA below 0.8 V of gate
+XMSHUNT     VCLIP         SHUNT_GATE    VSS           VSS           sg13_hv_nmos  w=0.5u  l=0.5u
+
+* clip pull-up
+* The 1.75 pF from VDD against the line load sets VCLIP near 7/11 of VDD on any
+* ramp that the nanoampere pull-up could never charge. XCLIPBOT holds the ratio
+* a little low because the pull-up runs strong until BIAS_P settles and brings
+* VCLIP up to its level within the first microsecond. XMCATCH lifts VCLIP to
+* about 1.2 V soon after power-up and is off at the regulated level, where its
+* gate-source voltage is zero.
 XCLIPTOP1   VDD           VCLIP         cap_cmim      w=13u   l=13u
 XCLIPTOP2   VDD           VCLIP         cap_cmim      w=13u   l=13u
 XCLIPTOP3   VDD           VCLIP         cap_cmim      w=13u   l=13u
@@ -100,7 +118,7 @@ XCLIPTOP4   VDD           VCLIP         cap_cmim      w=13u   l=13u
 XCLIPTOP5   VDD           VCLIP         cap_cmim      w=13u   l=13u
 XCLIPTOP6   VDD           VCLIP         cap_cmim      w=13u   l=13u
 XCLIPTOP7   VDD           VCLIP         cap_cmim      w=13u   l=13u
-XMSHUNT     VCLIP         CLIP_GATE     VSS           VSS           sg13_hv_nmos  w=1u    l=2u
+XCLIPBOT    VCLIP         VSS           cap_cmim      w=9u    l=9u
 XMCATCH     VDD           DIVIDER4      VCLIP         VSS           sg13_hv_nmos  w=1u    l=1u
 XMPULLUP    VCLIP         BIAS_P        VDD           VDD           sg13_hv_pmos  w=4u    l=4u    ng=4
 
