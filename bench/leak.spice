@@ -56,7 +56,19 @@ Xplain pixp col selb 0 vclip 0 plainpix
 Eflr pixf 0 sweep 0 1
 Xfloor pixf col selb vclip 0 floorpix
 
-.option gmin=1e-18 abstol=1e-20 vntol=1e-12
+* ---- starting levels of the hold reference ----------------------------------
+* The always-on reference runs on nanoamperes in two loops, and its operating
+* point fails at some supplies unless ngspice starts near its settled levels
+.nodeset v(xref.bias_p)={vdd - 0.53} v(xref.bias_n)=0.39 v(xref.delta)=0.062
++ v(xref.split_gate)=0.67 v(xref.start)=0 v(xref.hold_gate)=0.51 v(xref.hold_split)=0.12
++ v(xref.amp_tail)={vdd - 0.85} v(xref.amp_mirror)=0.40 v(xref.divider4)={vdd * 7 / 11}
++ v(xref.clip_ref)={vdd * 7 / 11 - 0.92} v(xref.shunt_gate)=0.43 v(xref.sink_bias)=0.52
++ v(vhold)=0.13 v(vclip)={vdd * 7 / 11}
+
+* abstol 1e-18 A lies well below the fA currents measured. Tighter current
+* tolerances (abstol 1e-20 A, reltol 1e-4) stopped single operating points at
+* 3.6 V in ways that changed from corner to corner.
+.option gmin=1e-18 abstol=1e-18 vntol=1e-12 reltol=1e-3
 
 .control
 op
@@ -73,12 +85,11 @@ let floor_share = i_floor / i_plain
 print vhold_v plain_fa stacked_fa floor_fa ratio floor_share
 
 * Reset-path current of the stacked pixel from 20 mV below VHOLD up to 1.4 V,
-* one operating point a step at gmin 1e-15 S, the specification's bound: a .dc
-* sweep loses its way between steps at these currents. The plain and floor
-* pixels follow the swept node, and the floor current is subtracted, which
-* leaves M1a's own current and cancels the small error that an operating point
-* leaves on every forced node alike.
-option gmin=1e-15 itl1=1000
+* one operating point a step: a .dc sweep loses its way between steps at these
+* currents. The plain and floor pixels follow the swept node, and the floor
+* current is subtracted, which leaves M1a's own current and cancels the small
+* error that an operating point leaves on every forced node alike.
+option itl1=1000
 set vhold = $&vh
 set low = 0
 set peak = 0

@@ -58,6 +58,7 @@ Vdark3 pix3 0 {vpix}
 * Noiseless DC paths for the floating CDS nodes; 1 Tohm leaves the .ac and the
 * noise bands untouched
 Rx xcol.xcds.x xcol.vclamp 1e12 noisy = 0
+Ry xcol.y xcol.vclamp 1e12 noisy = 0
 Ix 0 xcol.xcds.x dc 0 ac 0
 Iy 0 xcol.y dc 0 ac 0
 
@@ -69,6 +70,17 @@ Rtemp kelvin 0 1meg
 Xcol vdd vddl 0 vout pix0 pix1 pix2 pix3 en sel0 sel1 sel2 sel3
 + rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl column
 Cadc vout 0 2p
+
+* ---- starting levels of the hold reference ----------------------------------
+* The always-on reference runs on nanoamperes in two loops, and its operating
+* point fails at some supplies unless ngspice starts near its settled levels
+.nodeset v(xcol.xhold.bias_p)={vdd - 0.53} v(xcol.xhold.bias_n)=0.39 v(xcol.xhold.delta)=0.062
++ v(xcol.xhold.split_gate)=0.67 v(xcol.xhold.start)=0 v(xcol.xhold.hold_gate)=0.51 v(xcol.xhold.hold_split)=0.12
++ v(xcol.xhold.amp_tail)={vdd - 0.85} v(xcol.xhold.amp_mirror)=0.40 v(xcol.xhold.divider4)={vdd * 7 / 11}
++ v(xcol.xhold.clip_ref)={vdd * 7 / 11 - 0.92} v(xcol.xhold.shunt_gate)=0.43 v(xcol.xhold.sink_bias)=0.52
++ v(xcol.vhold)=0.13 v(xcol.vclip)={vdd * 7 / 11}
+* The Output state's floating Y needs more operating-point iterations
+.option itl1=1000
 
 .control
 * ---- sampling state: read gain, node capacitance, column noise --------------

@@ -93,12 +93,18 @@ so the solver steps freely between reads.
 -----------------------------------------
 
 At gmin 1e-18 S a .dc sweep of the stacked pixel's node gave nA errors with
-changing sign, and one operating point a step left a few pA on an odd step.
-The error was common to every forced node.
+changing sign. The sweep is now one operating point a step, with the plain
+and floor pixels following the swept node and the floor current subtracted,
+since the small error that an operating point leaves is common to every
+forced node.
 
-Fix: the plain and floor pixels follow the swept node, the floor current is
-subtracted, and the sweep runs at gmin 1e-15 S, the specification's bound.
-The ratio itself stays at gmin 1e-18 S.
+Once holdref had its flipped follower, single operating points of the leak
+bench failed to converge at 3.6 V, at a different step on each corner, with
+abstol 1e-20 A and reltol 1e-4 (CI run of commit 9fd418f). Starting levels
+(.nodeset) for the reference, abstol 1e-18 A and reltol 1e-3 converge at all
+six points and give the same ratios within 0.1%. The noise bench needed the
+same starting levels, a 1 Tohm path from Y to VCLAMP and 1000 iterations for
+its Output state, where Y floats.
 
 2.5 Photocurrent per lux
 ------------------------
@@ -197,19 +203,27 @@ diode-connected NMOS, mirrored onto the shunt gate, cancels.
 ---------------------
 
 With 0.5 pF of slew load and about 1.7 nA the clip loop peaked 117 mV above
-VCLIP; a faster loop rang at idle. The present compromise still peaks 83 to
-91 mV when 100 nA ramps in over 10 us, and is open.
+VCLIP; a faster loop rang at idle. The compromise still peaked 83 to 91 mV
+when 100 nA ramped in over 10 us. The flipped follower of 4.6 replaced it.
 
 4.6 Bright neighbour moves the read output
 ------------------------------------------
 
 With pixel 3 at 1000 times the read pixel's light, 157 nA flows into VCLIP
-through its clip diode. VCLIP rises 122 mV within 5 us and undershoots by
-about 50 mV when the light stops, and the read node follows through its own
+through its clip diode. VCLIP rose 122 mV within 5 us and undershot by about
+50 mV when the light stopped, and the read node followed through its own
 clip diode's junction capacitance. The read output moved 1.30 mV against
-1 mV (frame bench, tt). A four times larger tail in the clip amplifier holds
-VCLIP at its level within the exposure but deepens the undershoot to 76 mV
-(holdref alone, tt), so the fault is open.
+1 mV (frame bench, tt) and 3.46 mV at ss_cold. The shunt gate was driven
+only by the 1.7 nA amplifier through its Miller capacitor, so the shunt could
+take the current only after VCLIP itself had risen, and stayed on after the
+light stopped. A four times larger tail deepened the undershoot to 76 mV.
+
+Fix: a flipped voltage follower. XMSENSE has its source on VCLIP and its gate
+on CLIP_REF, and drives the small SHUNT_GATE node against a 3.4 nA sink, so
+the shunt takes the current within a microsecond. The amplifier only sets
+CLIP_REF. With the same 157 nA step, VCLIP now stays within 6 mV from 2 us
+after the step on and from 1 us after it stops (holdref alone, all three
+corners), and the read output moves 0.25 mV (frame bench, tt).
 
 5. Logic and drivers
 ====================
