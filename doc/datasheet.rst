@@ -132,14 +132,178 @@ pixel 0 from the frame bench at tt (make frame).
 =============================
 
 The table lists the specification's rows with their worst figure over the
-corners and mismatch samples that each row names. Corners are tt (3.3 V,
-27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C).
+corners and mismatch samples that each row names, from `signoff run
+signoff/column.toml` in the CI run of commit 5144925. Every figure is
+schematic. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot
+(ff, 3.6 V, 70 C). Mismatch runs use ten fixed seeds.
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 12 24
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Unit
+     - Where (range)
+   * - Leakage ratio, plain over stacked reset, node at 1.0 V, 70 C
+     - at least 5
+     - 9.45
+     - x
+     - ss_cold, 3.0 V (9.45 to 46.2)
+   * - Conversion gain at the output, one pixel lit
+     - at least 12
+     - 23.7
+     - uV/e-
+     - ss_cold (23.7 to 26.9)
+   * - Conversion gain, mismatch
+     - at least 12
+     - 24.8
+     - uV/e-
+     - tt (24.8 to 25.6)
+   * - Linear range within 1% of best fit
+     - at least 0.8
+     - 1.09
+     - V
+     - ss_cold
+   * - Linear range, mismatch
+     - at least 0.8
+     - 0.966
+     - V
+     - ss_cold (0.966 to 1.10)
+   * - Buffer settled within 1 mV after enable
+     - at most 1.5
+     - 1.34
+     - us
+     - ss_cold
+   * - Read noise, estimate, without reset kT/C
+     - at most 15
+     - 13.7
+     - e-
+     - tt
+   * - Active supply current
+     - at most 150
+     - 91.2
+     - uA
+     - tt
+   * - Power-down supply current (stretch)
+     - at most 50
+     - 25.2
+     - nA
+     - tt
+   * - Dark drift over 100 ms at 70 C, from the model (stretch)
+     - at most 20
+     - not measured
+     - mV
+     - model not built
+   * - Whole column with sequencer, signal per electron
+     - 12 to 107
+     - 24.2
+     - uV/e-
+     - ss_cold (24.2 to 27.0)
+   * - Buffer phase margin into 2 pF
+     - at least 60
+     - 70.9
+     - deg
+     - ff_hot (70.9 to 72.5)
+   * - Reference start-up, 1 us after enable and after a slow ramp
+     - at least 0.95
+     - 0.979
+     - x
+     - ss_cold (0.979 to 0.990)
+   * - Model conversion gain against transistors
+     - at most 3
+     - not measured
+     - %
+     - model not built
+   * - Sequencer testbench failures
+     - 0
+     - 0
+     - count
+     - Icarus
+   * - Sequencer routing violations
+     - 0
+     - 0
+     - count
+     - stock flow
+   * - Sequencer setup and hold slack, 5% derate
+     - at least 0
+     - 38.7 and 0.154
+     - ns
+     - slow and fast corners
 
 The design-review runs give the further figures below.
 
-DATASHEET_REVIEW
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (frame, cg and noise benches, same CI run)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Node capacitance, integrating (cg)
+     - 5.18
+     - 5.43
+     - 4.92
+     - fF
+   * - Pixel to output gain, follower and CDS (cg)
+     - 0.821
+     - 0.805
+     - 0.826
+     - V/V
+   * - Dark output level (frame)
+     - 1.495
+     - 1.509
+     - 1.489
+     - V
+   * - VOUT minus Y before BOT opened (frame)
+     - -1.24
+     - -0.91
+     - -1.64
+     - mV
+   * - Release level, PIX minus X (frame)
+     - -23.5
+     - -21.5
+     - -25.7
+     - mV
+   * - Lowest PIX minus X in sleep, after rows 1 and 2 are read (frame)
+     - -83.7
+     - -80.5
+     - -85.3
+     - mV
+   * - Drift over 1 ms of sleep (frame)
+     - 1.27
+     - 1.04
+     - 4.54
+     - mV
+   * - PIX of a load pixel at 1000 times the light (frame)
+     - 2.90
+     - 2.79
+     - 3.02
+     - V
+   * - Read output moved by that load pixel (frame)
+     - 0.25
+     - 1.06
+     - 0.90
+     - mV
+   * - Load pixels' disturbance during a read (frame)
+     - 5.71
+     - 5.32
+     - 5.01
+     - mV
+
+The noise estimate at tt splits as follows: follower and load 281 uV, clamp
+kT/C on 2.79 pF 39 uV, hold kT/C on 707 fF 77 uV and buffer 175 uV, 342 uV in
+all at the output, referred to the selected node (4.74 fF with the film) at
+25.0 uV/e-. The leak bench's stacked current swept from 20 mV below VHOLD to
+1.4 V peaks at 3.7 fA (ff_hot). The linrange bench's column sweep at ss_cold
+gives a least dCOL/dPIX of 0.94 over the window and 1.2 nA into the
+deselected wells, which is the displacement current of their well
+capacitance on the ramp.
+
+The long runs are recorded in doc/runs (make dark100ms, make lux-sweep).
 
 5. Open items
 =============
@@ -147,4 +311,26 @@ DATASHEET_REVIEW
 The items below are not met or not built yet. The same list is printed by
 CI from signoff/pending.
 
-DATASHEET_OPEN
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - Real-number model
+     - not built; the model_cg row and the dark-drift stretch row wait on it
+   * - Photon-transfer code
+     - only the linear-range fit is built
+   * - Layout of pixtile and cds
+     - not drawn; every figure is schematic
+   * - Planted faults
+     - none yet (two circuit, one layout, one logic)
+   * - Node below X after release (S1)
+     - open: the release lands 19 to 26 mV below X, and neighbours' resets
+       take the node 80 to 85 mV below X
+   * - Bright neighbour (R3)
+     - open at ss_cold: 1.06 mV against 1 mV
+   * - Eclipse at 1e6 lux (R9)
+     - the output holds full scale but rises 5.8 mV from 1e5 to 1e6 lux
+   * - Leak bench operating points
+     - some converge only through ngspice's transient fallback

@@ -67,7 +67,9 @@ The frame bench first showed the read pixel rising 883 mV in the millisecond
 after its release. The default gmin of 1 pS across the clip diode, which has
 about 2 V across it, and across the reset junctions charged the node by
 several pA. With gmin at 1e-15 S and abstol at 1e-15 A in the frame bench the
-drift is 2 mV (tt).
+drift is about 1 mV (tt). Over 100 ms even 1e-15 S across the clip diode
+adds about 2 fA, and the dark run drifted 131 mV at ff_hot. At 1e-18 S it
+drifts 29 mV, of which the film's 0.8 fA of dark current gives about 17 mV.
 
 2.2 Read noise referred to a node without its film
 --------------------------------------------------
