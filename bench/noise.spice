@@ -6,8 +6,6 @@ noise: read noise estimate from .noise and the held capacitances
 .include photocond.spice
 
 .param vdd = 3.3 vddl = 1.2 vpix = 0.12
-* Clamp release to sample: 38 cycles at 20 MHz
-.param tcds = 1.9u
 
 * ---- supplies ----------------------------------------------------------------
 Vdd  vdd  0 {vdd}
@@ -17,8 +15,7 @@ Vddl vddl 0 {vddl}
 * Row 0 selected, awake, CLAMP open, SAMPLE and BOT closed
 Vhigh high 0 {vddl}
 Ren  high en 500
-Vsel sels 0 {vddl}
-Rsel0 sels sel0 500
+Rsel0 high sel0 500
 Vsample samples 0 {vddl}
 Rsa  samples sample 500
 Rbot high bot 500
@@ -106,8 +103,9 @@ ac lin 1 100k 100k
 let cx_ff = 1 / (2 * pi * 100k * abs(v(xcol.xcds.x))) * 1e15
 set cx_ff = $&cx_ff
 
-* Follower and load noise at COL, from 1 / (2 pi tcds) = 84 kHz up, where the
-* two samples of a read no longer cancel it
+* Follower and load noise at COL from 84 kHz up, where the two samples of a
+* read no longer cancel it: 1 / (2 pi 1.9 us), the 38 cycles from clamp
+* release to sample
 alter @ix[acmag] = 0
 noise v(xcol.col) ipix dec 20 84k 1g
 let col_uv = onoise_total * 1e6
