@@ -7,7 +7,9 @@ Design failures
 ===============
 
 Each failure below was met in simulation while the first cut was built. The
-bench and corner that showed it are given with it.
+bench and corner that showed it are given with it. Every figure here is from
+the schematic, from `signoff sim` of the named bench or, where a block is
+named alone, from a scratch deck of that block.
 
 1. Pixel
 ========
@@ -116,6 +118,21 @@ The plan's 79 fA per lux at unity quantum efficiency does not follow from
 262 fA. The photoconductor model uses the computed figure and states a quantum
 efficiency of 0.3. The benches set charge directly, so no gain figure depends
 on it.
+
+2.6 Lux sweep after the first level
+-----------------------------------
+
+The first lux sweep ran one transient a light level in a control loop. From
+the second transient on no read completed, because the co-simulated
+sequencer is not restarted with the analog circuit. The sweep is now one
+transient with a read every 110 us and the light stepping a decade a read.
+
+2.7 Column sweep slope
+----------------------
+
+The linrange bench divided deriv(v(cold)) by deriv(v(pixs)), which is zero
+where the sweep is flat, and the run failed at ss_cold. The bench now divides
+by the sweep's own constant slope.
 
 3. Bias and buffer
 ==================

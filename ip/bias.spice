@@ -4,6 +4,9 @@
 .subckt bias EN ENB VBP VBN VECL VCLAMP VDD VSS
 
 * ---- constant-gm core ---------------------------------------------------------
+* Four units against one set the gm ratio and the current follows 1/RS^2.
+* On rppd it spans 0.81 to 1.29 times typical over the corners, against 0.61
+* to 2.0 on rhigh. Long L on the PMOS mirror for output resistance at 3.0 V
 XMC1   VN    VN    VSS   VSS  sg13_hv_nmos w=2u   l=2u
 XMC2A  VP    VN    RS    VSS  sg13_hv_nmos w=2u   l=2u
 XMC2B  VP    VN    RS    VSS  sg13_hv_nmos w=2u   l=2u
@@ -21,6 +24,8 @@ XMS2   KICK  VN    VSS   VSS  sg13_hv_nmos w=1u   l=1u
 XMS3   VP    KICK  VSS   VSS  sg13_hv_nmos w=0.3u l=2u
 
 * ---- outputs ------------------------------------------------------------------
+* Two core units into the VBN diode, which the OTA and the clamp follower
+* mirror. XMPD has the colload load's W/L, so the load copies its current
 XMON1  VBN   VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
 XMON2  VBN   VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
 XMND   VBN   VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
@@ -54,10 +59,14 @@ XMF4B  VCLAMP FM   VDD   VDD  sg13_hv_pmos w=4u   l=2u
 XCF    VCLAMP VSS       cap_cmim w=14u  l=14u
 
 * ---- anti-eclipse level -------------------------------------------------------
+* 219/700 of VCLAMP, about 0.5 V: one follower Vsg above it COL sits about
+* 0.4 V over a dark reset level
 XRE1   VCLAMP VECL VSS  rhigh    w=0.5u l=481u
 XRE2   VECL  VSS   VSS  rhigh    w=0.5u l=219u
 
 * ---- power-down clamps --------------------------------------------------------
+* Short switches that only pull each node to its rail; their size sets no
+* current and adds little load
 XSVP   VP    EN    VDD   VDD  sg13_hv_pmos w=1u   l=0.5u
 XSVN   VN    ENB   VSS   VSS  sg13_hv_nmos w=1u   l=0.5u
 XSKK   KICK  ENB   VSS   VSS  sg13_hv_nmos w=1u   l=0.5u

@@ -18,10 +18,13 @@ XMcn X CLAMP  VCLAMP VSS sg13_hv_nmos w=2u   l=0.45u
 XMcp X CLAMPB VCLAMP VDD sg13_hv_pmos w=6u   l=0.4u
 
 * ---- sample switch -----------------------------------------------------------
+* Minimum transmission gate: it opens after BOT, so its charge does not reach
+* the held level on Cs
 XMsn X SAMPLE  Y VSS sg13_hv_nmos w=0.3u l=0.45u
 XMsp X SAMPLEB Y VDD sg13_hv_pmos w=0.6u l=0.4u
 
 * ---- sample capacitor, Cs = 1 unit -------------------------------------------
+* One unit: its kT/C stays near 77 uV and Cc/(Cc+Cs) near 0.75
 XCs  Y B cap_cmim w=21.6u l=21.6u
 
 * ---- bottom-plate switch -----------------------------------------------------

@@ -4,10 +4,13 @@
 .subckt ota INP INN OUT VBN EN ENB VDD VSS
 
 * ---- bias ---------------------------------------------------------------------
+* Mirrors VBN one to one into PB; every PMOS source below is a PB unit
 XMB    PB    VBN   VSS   VSS  sg13_hv_nmos w=2u  l=2u
 XMBP   PB    PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
 
 * ---- input stage --------------------------------------------------------------
+* Two tail units. PMOS pair for inputs down to 0.3 V; wide and 1 um long for
+* gm and low 1/f noise, with 2 um NMOS loads for matching
 XMT1   TAIL  PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
 XMT2   TAIL  PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
 XM1    D1    INN   TAIL  TAIL sg13_hv_pmos w=20u l=1u
@@ -16,6 +19,8 @@ XM3    D1    D1    VSS   VSS  sg13_hv_nmos w=8u  l=2u
 XM4    N1    D1    VSS   VSS  sg13_hv_nmos w=8u  l=2u
 
 * ---- output stage -------------------------------------------------------------
+* Seven PB units, and an output NMOS seven times the loads' width, keep the
+* gain above 70 dB down to a 0.3 V output
 XM5    OUT   N1    VSS   VSS  sg13_hv_nmos w=56u l=2u
 XML1   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
 XML2   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
@@ -26,10 +31,13 @@ XML6   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
 XML7   OUT   PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
 
 * ---- compensation -------------------------------------------------------------
+* 1.2 pF gives 6.4 MHz GBW and 71 degrees into 2 pF at ss; the 5 kohm
+* nulling resistor moves the right-half-plane zero out of the loop band
 XRZ    N1    CZ    VSS  rppd     w=1u  l=20u
 XCC    CZ    OUT        cap_cmim w=28u l=28u
 
 * ---- power-down clamps --------------------------------------------------------
+* Short switches that hold every internal node at a rail while EN is low
 XSPB   PB    EN    VDD   VDD  sg13_hv_pmos w=1u  l=0.5u
 XSTL   TAIL  ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
 XSD1   D1    ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
