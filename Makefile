@@ -5,12 +5,14 @@ SHELL   := bash
 CONFIG  := signoff/column.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl frame test unit seq-bench signoff pending dark100ms lux-sweep clean
+.PHONY: all rtl layout frame test unit seq-bench signoff pending dark100ms lux-sweep clean
 
 include rtl/rtl.mk
 
-all: rtl
+all: rtl layout
 
 # ---- sequencer for d_cosim ---------------------------------------------------
 rtl: build/rtl/seq_cosim.vvp
@@ -18,6 +20,15 @@ rtl: build/rtl/seq_cosim.vvp
 build/rtl/seq_cosim.vvp: rtl/seq_cosim.v rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/seq_cosim.v rtl/seq.sv
+
+# ---- drawn core: pixel tile and CDS stage -----------------------------------
+# Each script draws its cell with the kit's device generators and writes
+# build/layout/CELL.gds; Magic runs in that folder.
+layout: build/layout/pixtile.gds build/layout/cds.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 
 # ---- main job: one whole-column frame at typical, and its plot ---------------
 frame: rtl
@@ -33,7 +44,7 @@ seq-bench:
 	bash rtl/run_tb.sh
 
 # Every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
@@ -43,7 +54,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: rtl unit seq-bench signoff pending
+test: rtl layout unit seq-bench signoff pending
 
 # ---- long runs outside CI, recorded in doc/runs -------------------------------
 dark100ms: rtl
