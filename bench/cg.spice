@@ -8,19 +8,25 @@ cg: conversion gain of one lit pixel through the whole column
 * Only the read pixel is lit: its neighbours hold their level between the two
 * samples of a sequential read, so they load the node as fixed capacitance
 .param qe = 0.3 lux0 = 2000 lux1 = 0 lux2 = 0 lux3 = 0
-.param t1on = 8u t1off = 13u t2on = 21.5u t2off = 31.5u
+.param dark0 = 0.8f
+* Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
+* every corner, so every release and reset sample is taken on the settled
+* level
+.param t0 = 80u
+.csparam t0 = {t0}
+.param t1on = {t0 + 8u} t1off = {t0 + 13u} t2on = {t0 + 21.5u} t2off = {t0 + 31.5u}
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
 .param iphoto = {lux0 * qe * perlux}
 
 * ---- start, row and light ----------------------------------------------------
-Vstart starts 0 PWL(0 0 0.50u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0
-+ 14.0u 0 14.002u {vddl} 14.1u {vddl} 14.102u 0
-+ 32.5u 0 32.502u {vddl} 32.6u {vddl} 32.602u 0)
+Vstart starts 0 PWL(0 0 {t0 + 0.50u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0
++ {t0 + 14.0u} 0 {t0 + 14.002u} {vddl} {t0 + 14.1u} {vddl} {t0 + 14.102u} 0
++ {t0 + 32.5u} 0 {t0 + 32.502u} {vddl} {t0 + 32.6u} {vddl} {t0 + 32.602u} 0)
 Rstart starts start 200
-* One clock burst of 150 cycles a read
-Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 150)
-Vclk1 clk1 clk0 PULSE(0 {vddl} 13.7u 2n 2n 23n 50n 150)
-Vclk2 clks clk1 PULSE(0 {vddl} 32.2u 2n 2n 23n 50n 150)
+* One clock burst of 155 cycles a read
+Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
+Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 13.7u} 2n 2n 23n 50n 155)
+Vclk2 clks clk1 PULSE(0 {vddl} {t0 + 32.2u} 2n 2n 23n 50n 155)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
@@ -41,7 +47,7 @@ Rqi ip 0 1meg
 
 .control
 save v(vout) v(valid) v(pix0) v(n1) v(n2) v(ip)
-tran 5n 40u 0 50n uic
+tran 5n 120u 0 50n uic
 
 * ---- VOUT late in the Output phase of each read ------------------------------
 meas tran tv2 when v(valid) = 0.6 rise = 2
@@ -55,8 +61,10 @@ meas tran n2 find v(n2) at = 1u
 let uv_per_e = (vout1 - vout2) / (n2 - n1) * 1e6
 
 * ---- node capacitance from the node's slope under light ----------------------
-meas tran pa find v(pix0) at = 22u
-meas tran pb find v(pix0) at = 31u
+let tpa = t0 + 22u
+let tpb = t0 + 31u
+meas tran pa find v(pix0) at = $&tpa
+meas tran pb find v(pix0) at = $&tpb
 meas tran iph find v(ip) at = 1u
 let node_ff = iph * 9u / (pb - pa) * 1e15
 let node_uv_per_e = 1.602e-19 / (node_ff * 1e-15) * 1e6

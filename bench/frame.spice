@@ -11,31 +11,39 @@ frame: whole column with its sequencer, four photoconductors, three reads
 * below it
 .option gmin = 1e-15 abstol = 1e-15
 .param qe = 0.3 lux0 = 2000 lux1 = 1000 lux2 = 3000 lux3 = {1000 * lux0}
+.param dark0 = 0.8f
+* Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
+* every corner, so every release and reset sample is taken on the settled
+* level
+.param t0 = 80u
+.csparam t0 = {t0}
 * Read pixel's exposures: 10 us before read 1, 20 us before reads 2 and 3.
 * Pixel 3 is lit 1000 times brighter than the read pixel before read 3 only.
-.param t1on = 8u t1off = 18u t2on = 26.5u t2off = 46.5u t3on = 55u t3off = 75u
+.param t1on = {t0 + 8u} t1off = {t0 + 18u} t2on = {t0 + 26.5u} t2off = {t0 + 46.5u}
++ t3on = {t0 + 55u} t3off = {t0 + 75u}
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
 .param iphoto = {lux0 * qe * perlux}
 
 * ---- start and row -----------------------------------------------------------
-* Reads of row 0 at 0.5, 19, 47.5 and 76 us, then rows 1 and 2
-Vstart starts 0 PWL(0 0 0.50u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0
-+ 19.0u 0 19.002u {vddl} 19.1u {vddl} 19.102u 0
-+ 47.5u 0 47.502u {vddl} 47.6u {vddl} 47.602u 0
-+ 76.0u 0 76.002u {vddl} 76.1u {vddl} 76.102u 0
-+ 83.5u 0 83.502u {vddl} 83.6u {vddl} 83.602u 0
-+ 91.0u 0 91.002u {vddl} 91.1u {vddl} 91.102u 0)
+* From t0: a flush read of row 0 at 0.5 us, reads of row 0 at 19, 47.5 and
+* 76 us, then rows 1 and 2
+Vstart starts 0 PWL(0 0 {t0 + 0.50u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0
++ {t0 + 19.0u} 0 {t0 + 19.002u} {vddl} {t0 + 19.1u} {vddl} {t0 + 19.102u} 0
++ {t0 + 47.5u} 0 {t0 + 47.502u} {vddl} {t0 + 47.6u} {vddl} {t0 + 47.602u} 0
++ {t0 + 76.0u} 0 {t0 + 76.002u} {vddl} {t0 + 76.1u} {vddl} {t0 + 76.102u} 0
++ {t0 + 84.0u} 0 {t0 + 84.002u} {vddl} {t0 + 84.1u} {vddl} {t0 + 84.102u} 0
++ {t0 + 92.0u} 0 {t0 + 92.002u} {vddl} {t0 + 92.1u} {vddl} {t0 + 92.102u} 0)
 Rstart starts start 200
-* One clock burst of 150 cycles a read
-Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 150)
-Vclk1 clk1 clk0 PULSE(0 {vddl} 18.7u 2n 2n 23n 50n 150)
-Vclk2 clk2 clk1 PULSE(0 {vddl} 47.2u 2n 2n 23n 50n 150)
-Vclk3 clk3 clk2 PULSE(0 {vddl} 75.7u 2n 2n 23n 50n 150)
-Vclk4 clk4 clk3 PULSE(0 {vddl} 83.2u 2n 2n 23n 50n 150)
-Vclk5 clks clk4 PULSE(0 {vddl} 90.7u 2n 2n 23n 50n 150)
+* One clock burst of 155 cycles a read
+Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
+Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 18.7u} 2n 2n 23n 50n 155)
+Vclk2 clk2 clk1 PULSE(0 {vddl} {t0 + 47.2u} 2n 2n 23n 50n 155)
+Vclk3 clk3 clk2 PULSE(0 {vddl} {t0 + 75.7u} 2n 2n 23n 50n 155)
+Vclk4 clk4 clk3 PULSE(0 {vddl} {t0 + 83.7u} 2n 2n 23n 50n 155)
+Vclk5 clks clk4 PULSE(0 {vddl} {t0 + 91.7u} 2n 2n 23n 50n 155)
 Rclk clks clk 200
-Vrow0 row0s 0 PWL(0 0 83.0u 0 83.002u {vddl} 90.5u {vddl} 90.502u 0)
-Vrow1 row1s 0 PWL(0 0 90.5u 0 90.502u {vddl})
+Vrow0 row0s 0 PWL(0 0 {t0 + 83.0u} 0 {t0 + 83.002u} {vddl} {t0 + 90.5u} {vddl} {t0 + 90.502u} 0)
+Vrow1 row1s 0 PWL(0 0 {t0 + 90.5u} 0 {t0 + 90.502u} {vddl})
 Rrow0 row0s row0 200
 Rrow1 row1s row1 200
 
@@ -56,7 +64,8 @@ Rq2 n2 0 1meg
 .control
 save v(vout) v(valid) v(pix0) v(pix1) v(pix2) v(pix3) v(ena) v(bota) v(clampa)
 + v(samplea) v(rna0) v(xcol.rn0) v(xcol.y) v(xcol.col) v(xcol.xtile.xpix0.x) v(n1) v(n2)
-tran 5n 1.1m 0 50n uic
++ v(rs0) v(lifta) v(xcol.vrst) v(xcol.vlift) v(xcol.vhold) v(xcol.vclip)
+tran 5n 1.18m 0 50n uic
 wrdata frame_wave.txt v(vout) v(pix0) v(xcol.col) v(xcol.y) v(ena) v(clampa) v(samplea) v(bota) v(xcol.rn0) v(valid)
 
 * ---- reads: VOUT late in each Output phase, Y just before BOT opens ----------
@@ -97,31 +106,61 @@ let vout_y_mv = vy1 * 1e3
 let vout_y_spread_mv = (max(max(vy0, vy1), vy2) - min(min(vy0, vy1), vy2)) * 1e3
 print vout_y_mv vout_y_spread_mv
 
-* ---- R2: release level, sleep margin and 1 ms drift of pixel 0 --------------
+* ---- lifted reset: VRST at the reset sample and at release of read 3 ----------
+* The reset sample is taken when SAMPLE opens, one cycle after BOT; the
+* release ends when RSTS falls
+let vrst_gap = v(xcol.vrst) - v(xcol.vlift)
+let tsr3 = tb3 + 60n
+meas tran vrst_sample find vrst_gap at = $&tsr3
+meas tran trs3 when v(rs0) = 0.6 fall = 3
+let trs3e = trs3 - 10n
+meas tran vrst_release find vrst_gap at = $&trs3e
+meas tran vrst_end find v(xcol.vrst) at = $&trs3e
+let vrst_sample_mv = vrst_sample * 1e3
+let vrst_release_mv = vrst_release * 1e3
+
+* ---- release level above X, its step, and the lowest level after the ---------
+* neighbours' resets. HOLD has taken X to VHOLD 150 ns before the level is
+* taken, and the next exposure starts 100 ns after it. Rows 1 and 2 are read
+* after row 0, pixel 2 clipped by then, and the lowest level is taken over
+* the millisecond after.
 let gap = v(pix0) - v(xcol.xtile.xpix0.x)
 meas tran tf3 when v(valid) = 0.6 fall = 3
-* RSTN has ramped down 0.6 us after valid falls; the next exposure starts
-* 1.1 us after it, so the level is taken in between
-let trel = tf3 + 0.9u
+let trel = tf3 + 0.8u
 meas tran release_v find gap at = $&trel
+meas tran pix_rel find v(pix0) at = $&trel
+meas tran lift_v find v(xcol.vlift) at = $&trel
+meas tran hold_v find v(xcol.vhold) at = $&trel
 let release_mv = release_v * 1e3
-meas tran margin min gap from = 100u to = 1.1m
-let sleep_margin_mv = margin * 1e3
-meas tran pstart find v(pix0) at = 100u
-meas tran pend find v(pix0) at = 1.099m
+let step_mv = (vrst_end - pix_rel) * 1e3
+let lift_mv = (lift_v - hold_v) * 1e3
+let tp1 = t0 + 84.0u
+let tp2 = t0 + 92.0u
+let tlow = t0 + 100u
+let tend = t0 + 1.099m
+meas tran pix1_before_v find v(pix1) at = $&tp1
+meas tran pix2_before_v find v(pix2) at = $&tp2
+meas tran vclip_v find v(xcol.vclip) at = $&tp2
+meas tran lowest min gap from = $&tlow to = $&tend
+let above_x_mv = lowest * 1e3
+meas tran pstart find v(pix0) at = $&tlow
+meas tran pend find v(pix0) at = $&tend
 let drift_mv = (pend - pstart) * 1e3
-print release_mv sleep_margin_mv drift_mv
+print vrst_sample_mv vrst_release_mv lift_mv release_mv step_mv
+print pix1_before_v pix2_before_v vclip_v above_x_mv drift_mv
 
 * ---- R3: a load pixel 1000 times brighter -----------------------------------
-meas tran pix3_max_v max v(pix3) from = 0 to = 100u
+meas tran pix3_max_v max v(pix3) from = 0 to = $&tlow
 let r3_shift_mv = abs(vout3 - vout2) * 1e3
 print pix3_max_v r3_shift_mv
 
 * ---- load pixels' disturbance during read 1, in the dark ---------------------
-meas tran p1a find v(pix1) at = 18.9u
-meas tran p1b find v(pix1) at = 26u
-meas tran p2a find v(pix2) at = 18.9u
-meas tran p2b find v(pix2) at = 26u
+let td1 = t0 + 18.9u
+let td2 = t0 + 26u
+meas tran p1a find v(pix1) at = $&td1
+meas tran p1b find v(pix1) at = $&td2
+meas tran p2a find v(pix2) at = $&td1
+meas tran p2b find v(pix2) at = $&td2
 let disturb_mv = max(abs(p1b - p1a), abs(p2b - p2a)) * 1e3
 print disturb_mv
 .endc

@@ -7,49 +7,56 @@ linrange: linear range at the column output from sequenced reads
 .param vdd = 3.3 vddl = 1.2
 * Read pixel: 4 us exposures stepping by 3000 lux each, about 6000 e- a step
 .param qe = 0.3 lux0 = 3000 lux1 = 0 lux2 = 0 lux3 = 0
+.param dark0 = 0.8f
+* Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
+* every corner, so every release and reset sample is taken on the settled
+* level
+.param t0 = 80u
+.csparam t0 = {t0}
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
 .param iphoto = {lux0 * qe * perlux}
 .param texpose = 4u
 
-* ---- reads of row 0 every 12 us: the flush, a dark read, then 10 growing exposures -------
-Vstart starts 0 PWL(0 0 0.5u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0 12.5u 0
-+ 12.502u {vddl} 12.6u {vddl} 12.602u 0 24.5u 0 24.502u {vddl} 24.6u {vddl}
-+ 24.602u 0 36.5u 0 36.502u {vddl} 36.6u {vddl} 36.602u 0 48.5u 0 48.502u {vddl}
-+ 48.6u {vddl} 48.602u 0 60.5u 0 60.502u {vddl} 60.6u {vddl} 60.602u 0 72.5u 0
-+ 72.502u {vddl} 72.6u {vddl} 72.602u 0 84.5u 0 84.502u {vddl} 84.6u {vddl}
-+ 84.602u 0 96.5u 0 96.502u {vddl} 96.6u {vddl} 96.602u 0 108.5u 0
-+ 108.502u {vddl} 108.6u {vddl} 108.602u 0 120.5u 0 120.502u {vddl}
-+ 120.6u {vddl} 120.602u 0 132.5u 0 132.502u {vddl} 132.6u {vddl} 132.602u 0)
+* ---- from t0, reads of row 0 every 12 us: a flush, a dark read and ten -------
+* growing exposures
+Vstart starts 0 PWL(0 0 {t0 + 0.5u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0 {t0 + 12.5u} 0
++ {t0 + 12.502u} {vddl} {t0 + 12.6u} {vddl} {t0 + 12.602u} 0 {t0 + 24.5u} 0 {t0 + 24.502u} {vddl} {t0 + 24.6u} {vddl}
++ {t0 + 24.602u} 0 {t0 + 36.5u} 0 {t0 + 36.502u} {vddl} {t0 + 36.6u} {vddl} {t0 + 36.602u} 0 {t0 + 48.5u} 0 {t0 + 48.502u} {vddl}
++ {t0 + 48.6u} {vddl} {t0 + 48.602u} 0 {t0 + 60.5u} 0 {t0 + 60.502u} {vddl} {t0 + 60.6u} {vddl} {t0 + 60.602u} 0 {t0 + 72.5u} 0
++ {t0 + 72.502u} {vddl} {t0 + 72.6u} {vddl} {t0 + 72.602u} 0 {t0 + 84.5u} 0 {t0 + 84.502u} {vddl} {t0 + 84.6u} {vddl}
++ {t0 + 84.602u} 0 {t0 + 96.5u} 0 {t0 + 96.502u} {vddl} {t0 + 96.6u} {vddl} {t0 + 96.602u} 0 {t0 + 108.5u} 0
++ {t0 + 108.502u} {vddl} {t0 + 108.6u} {vddl} {t0 + 108.602u} 0 {t0 + 120.5u} 0 {t0 + 120.502u} {vddl}
++ {t0 + 120.6u} {vddl} {t0 + 120.602u} 0 {t0 + 132.5u} 0 {t0 + 132.502u} {vddl} {t0 + 132.6u} {vddl} {t0 + 132.602u} 0)
 Rstart starts start 200
-* One clock burst of 150 cycles a read
-Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 150)
-Vclk1 clk1 clk0 PULSE(0 {vddl} 12.2u 2n 2n 23n 50n 150)
-Vclk2 clk2 clk1 PULSE(0 {vddl} 24.2u 2n 2n 23n 50n 150)
-Vclk3 clk3 clk2 PULSE(0 {vddl} 36.2u 2n 2n 23n 50n 150)
-Vclk4 clk4 clk3 PULSE(0 {vddl} 48.2u 2n 2n 23n 50n 150)
-Vclk5 clk5 clk4 PULSE(0 {vddl} 60.2u 2n 2n 23n 50n 150)
-Vclk6 clk6 clk5 PULSE(0 {vddl} 72.2u 2n 2n 23n 50n 150)
-Vclk7 clk7 clk6 PULSE(0 {vddl} 84.2u 2n 2n 23n 50n 150)
-Vclk8 clk8 clk7 PULSE(0 {vddl} 96.2u 2n 2n 23n 50n 150)
-Vclk9 clk9 clk8 PULSE(0 {vddl} 108.2u 2n 2n 23n 50n 150)
-Vclk10 clk10 clk9 PULSE(0 {vddl} 120.2u 2n 2n 23n 50n 150)
-Vclk11 clks clk10 PULSE(0 {vddl} 132.2u 2n 2n 23n 50n 150)
+* One clock burst of 155 cycles a read
+Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
+Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 12.2u} 2n 2n 23n 50n 155)
+Vclk2 clk2 clk1 PULSE(0 {vddl} {t0 + 24.2u} 2n 2n 23n 50n 155)
+Vclk3 clk3 clk2 PULSE(0 {vddl} {t0 + 36.2u} 2n 2n 23n 50n 155)
+Vclk4 clk4 clk3 PULSE(0 {vddl} {t0 + 48.2u} 2n 2n 23n 50n 155)
+Vclk5 clk5 clk4 PULSE(0 {vddl} {t0 + 60.2u} 2n 2n 23n 50n 155)
+Vclk6 clk6 clk5 PULSE(0 {vddl} {t0 + 72.2u} 2n 2n 23n 50n 155)
+Vclk7 clk7 clk6 PULSE(0 {vddl} {t0 + 84.2u} 2n 2n 23n 50n 155)
+Vclk8 clk8 clk7 PULSE(0 {vddl} {t0 + 96.2u} 2n 2n 23n 50n 155)
+Vclk9 clk9 clk8 PULSE(0 {vddl} {t0 + 108.2u} 2n 2n 23n 50n 155)
+Vclk10 clk10 clk9 PULSE(0 {vddl} {t0 + 120.2u} 2n 2n 23n 50n 155)
+Vclk11 clks clk10 PULSE(0 {vddl} {t0 + 132.2u} 2n 2n 23n 50n 155)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
 
 * ---- light: level k in the k-th exposure ---------------------------------------
 Vlight0 light0 0 PWL(0 0
-+ 19.8u 0 19.81u 1 23.8u 1 23.81u 0
-+ 31.8u 0 31.81u 2 35.8u 2 35.81u 0
-+ 43.8u 0 43.81u 3 47.8u 3 47.81u 0
-+ 55.8u 0 55.81u 4 59.8u 4 59.81u 0
-+ 67.8u 0 67.81u 5 71.8u 5 71.81u 0
-+ 79.8u 0 79.81u 6 83.8u 6 83.81u 0
-+ 91.8u 0 91.81u 7 95.8u 7 95.81u 0
-+ 103.8u 0 103.81u 8 107.8u 8 107.81u 0
-+ 115.8u 0 115.81u 9 119.8u 9 119.81u 0
-+ 127.8u 0 127.81u 10 131.8u 10 131.81u 0)
++ {t0 + 19.8u} 0 {t0 + 19.81u} 1 {t0 + 23.8u} 1 {t0 + 23.81u} 0
++ {t0 + 31.8u} 0 {t0 + 31.81u} 2 {t0 + 35.8u} 2 {t0 + 35.81u} 0
++ {t0 + 43.8u} 0 {t0 + 43.81u} 3 {t0 + 47.8u} 3 {t0 + 47.81u} 0
++ {t0 + 55.8u} 0 {t0 + 55.81u} 4 {t0 + 59.8u} 4 {t0 + 59.81u} 0
++ {t0 + 67.8u} 0 {t0 + 67.81u} 5 {t0 + 71.8u} 5 {t0 + 71.81u} 0
++ {t0 + 79.8u} 0 {t0 + 79.81u} 6 {t0 + 83.8u} 6 {t0 + 83.81u} 0
++ {t0 + 91.8u} 0 {t0 + 91.81u} 7 {t0 + 95.8u} 7 {t0 + 95.81u} 0
++ {t0 + 103.8u} 0 {t0 + 103.81u} 8 {t0 + 107.8u} 8 {t0 + 107.81u} 0
++ {t0 + 115.8u} 0 {t0 + 115.81u} 9 {t0 + 119.8u} 9 {t0 + 119.81u} 0
++ {t0 + 127.8u} 0 {t0 + 127.81u} 10 {t0 + 131.8u} 10 {t0 + 131.81u} 0)
 Rlight1 light1 0 1
 Rlight2 light2 0 1
 Rlight3 light3 0 1
@@ -63,7 +70,7 @@ Rstep nstep 0 1meg
 * integrating) sees its pixel node ramp from -0.3 to 1.8 V over 20 us, slow
 * enough for the 3 uA load to follow on the line's 1.5 pF
 Xdcbias vdd 0 vbp vbn vecl vclamp vdd 0 bias
-Xdchold vhold vclip vdd 0 holdref
+Xdchold vhold vlift vclip vdd 0 holdref
 Xdcload cold vbp vecl 0 vdd vdd 0 colload
 Vsweep pixs 0 PWL(0 -0.3 1u -0.3 21u 1.8)
 Vdark pixd 0 0.12
@@ -77,7 +84,7 @@ Xdc3 pixd col3 0 0 vdd vdd 0 vhold vclip 0 pixel
 
 .control
 save v(vout) v(valid) v(nstep) v(pixs) v(cold) v(vhold) i(vw1) i(vw2) i(vw3)
-tran 5n 140u 0 50n uic
+tran 5n 220u 0 50n uic
 
 * ---- R4, R5: least dCOL/dPIX over the window, current into deselected wells --
 * The sweep's own slope is a constant 2.1 V in 20 us; dividing by deriv(v(pixs))

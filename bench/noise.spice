@@ -36,6 +36,7 @@ Rr1  0 rs1 500
 Rr2  0 rs2 500
 Rr3  0 rs3 500
 Rec  0 ecl 500
+Rli  0 lift 500
 
 * ---- read pixel at its reset level -------------------------------------------
 * Held through a noiseless 1 Tohm, which leaves out the pixel's own reset kT/C
@@ -65,7 +66,7 @@ Rtemp kelvin 0 1meg
 
 * ---- column and converter load -----------------------------------------------
 Xcol vdd vddl 0 vout pix0 pix1 pix2 pix3 en sel0 sel1 sel2 sel3
-+ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl column
++ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl lift column
 Cadc vout 0 2p
 
 * ---- starting levels of the hold reference ----------------------------------
@@ -75,7 +76,7 @@ Cadc vout 0 2p
 + v(xcol.xhold.split_gate)=0.67 v(xcol.xhold.start)=0 v(xcol.xhold.hold_gate)=0.51 v(xcol.xhold.hold_split)=0.12
 + v(xcol.xhold.amp_tail)={vdd - 0.85} v(xcol.xhold.amp_mirror)=0.40 v(xcol.xhold.divider4)={vdd * 7 / 11}
 + v(xcol.xhold.clip_ref)={vdd * 7 / 11 - 0.92} v(xcol.xhold.shunt_gate)=0.43 v(xcol.xhold.sink_bias)=0.52
-+ v(xcol.vhold)=0.13 v(xcol.vclip)={vdd * 7 / 11}
++ v(xcol.vhold)=0.13 v(xcol.vclip)={vdd * 7 / 11} v(xcol.xhold.lift_gate)=0.74 v(xcol.xhold.lift_split)=0.30 v(xcol.vlift)=0.30
 * The Output state's floating Y needs more operating-point iterations
 .option itl1=1000
 

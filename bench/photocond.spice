@@ -6,10 +6,9 @@
 * is 1.636e6 photons/s, 262 fA at unity quantum efficiency. The film's dark
 * current is 2 pA/mm2, 0.8 fA on the pixel (Hybrid Amorphous-Selenium/CMOS
 * Low-Light Imager, section 4.2.2). LIGHT scales the illuminance from 0 to 1 V.
-.subckt photocond PIX LIGHT VSS lux=1 qe=0.3
+.subckt photocond PIX LIGHT VSS lux=1 qe=0.3 dark=0.8f
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
-.param idark  = 0.8f
 
-Bfilm VSS PIX I = {idark} + {lux * qe * perlux} * v(LIGHT, VSS)
+Bfilm VSS PIX I = {dark} + {lux * qe * perlux} * v(LIGHT, VSS)
 Cfilm PIX VSS 1.5f
 .ends photocond

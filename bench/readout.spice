@@ -1,8 +1,9 @@
 * ==============================================================================
 * readout.spice  column driven by its sequencer, shared by the read benches
 * ==============================================================================
-* A bench sets vdd, vddl and the lux and qe of each pixel, and drives clk,
-* start, row1, row0 and light0 to light3.
+* A bench sets vdd, vddl, the lux and qe of each pixel and the film's dark
+* current of pixel 0 (dark0), and drives clk, start, row1, row0 and light0 to
+* light3.
 .include ../ip/column.spice
 .include photocond.spice
 
@@ -29,13 +30,13 @@ Aclk [clk rstn start row1 row0] [dclk drstn dstart drow1 drow0] tologic
 
 * ---- sequencer ---------------------------------------------------------------
 Aseq [dclk drstn dstart drow1 drow0]
-+ [den dclamp dsample dbot decl dvalid dsel3 dsel2 dsel1 dsel0 drn3 drn2 drn1 drn0
++ [den dclamp dsample dbot decl dlift dvalid dsel3 dsel2 dsel1 dsel0 drn3 drn2 drn1 drn0
 +  drs3 drs2 drs1 drs0 dhd3 dhd2 dhd1 dhd0] seqm
 .model seqm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
 
-Aout [den dclamp dsample dbot decl dvalid dsel3 dsel2 dsel1 dsel0 drn3 drn2 drn1 drn0
+Aout [den dclamp dsample dbot decl dlift dvalid dsel3 dsel2 dsel1 dsel0 drn3 drn2 drn1 drn0
 +  drs3 drs2 drs1 drs0 dhd3 dhd2 dhd1 dhd0]
-+ [ena clampa samplea bota ecla valid sela3 sela2 sela1 sela0 rna3 rna2 rna1 rna0
++ [ena clampa samplea bota ecla lifta valid sela3 sela2 sela1 sela0 rna3 rna2 rna1 rna0
 +  rsa3 rsa2 rsa1 rsa0 hda3 hda2 hda1 hda0] tovolts
 .model tovolts dac_bridge out_low = 0 out_high = {vddl} t_rise = 5n t_fall = 5n
 
@@ -46,6 +47,7 @@ Rcl  clampa clamp 500
 Rsa  samplea sample 500
 Rbo  bota bot 500
 Rec  ecla ecl 500
+Rli  lifta lift 500
 Rs0  sela0 sel0 500
 Rs1  sela1 sel1 500
 Rs2  sela2 sel2 500
@@ -64,13 +66,13 @@ Rh2  hda2 hd2 500
 Rh3  hda3 hd3 500
 
 * ---- photoconductors --------------------------------------------------------
-Xpc0 pix0 light0 0 photocond lux = {lux0} qe = {qe}
+Xpc0 pix0 light0 0 photocond lux = {lux0} qe = {qe} dark = {dark0}
 Xpc1 pix1 light1 0 photocond lux = {lux1} qe = {qe}
 Xpc2 pix2 light2 0 photocond lux = {lux2} qe = {qe}
 Xpc3 pix3 light3 0 photocond lux = {lux3} qe = {qe}
 
 * ---- column and converter load -----------------------------------------------
 Xcol vdd vddl 0 vout pix0 pix1 pix2 pix3 en sel0 sel1 sel2 sel3
-+ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl column
++ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl lift column
 Cadc vout 0 2p
 

@@ -38,6 +38,7 @@ Rr1 0 rs1 500
 Rr2 0 rs2 500
 Rr3 0 rs3 500
 Rec 0 ecl 500
+Rli 0 lift 500
 
 * ---- dark photoconductors ----------------------------------------------------
 Vlight light 0 0
@@ -48,7 +49,7 @@ Xpc3 pix3 light 0 photocond
 
 * ---- column and converter load -----------------------------------------------
 Xcol vdd vddl 0 vout pix0 pix1 pix2 pix3 en sel0 sel1 sel2 sel3
-+ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl column
++ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl lift column
 Cadc vout 0 2p
 
 .control

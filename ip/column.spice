@@ -11,22 +11,21 @@
 
 .subckt column VDD VDDL VSS VOUT PIX0 PIX1 PIX2 PIX3 EN SEL0 SEL1 SEL2 SEL3
 + RSTN0 RSTN1 RSTN2 RSTN3 RSTS0 RSTS1 RSTS2 RSTS3 HOLD0 HOLD1 HOLD2 HOLD3
-+ CLAMP SAMPLE BOT ECL
++ CLAMP SAMPLE BOT ECL LIFT
 
-* ---- level shifters and row drivers -----------------------------------------
-Xdrv EN CLAMP SAMPLE BOT ECL SEL0 SEL1 SEL2 SEL3 RSTN0 RSTN1 RSTN2 RSTN3
+* ---- level shifters, row drivers and VRST -----------------------------------
+Xdrv EN CLAMP SAMPLE BOT ECL LIFT SEL0 SEL1 SEL2 SEL3 RSTN0 RSTN1 RSTN2 RSTN3
 + RSTS0 RSTS1 RSTS2 RSTS3 HOLD0 HOLD1 HOLD2 HOLD3
 + ENH ENB CLH CLB SAH SAB BOH BOB ECH ECB SELB0 SELB1 SELB2 SELB3
-+ RN0 RN1 RN2 RN3 RS0 RS1 RS2 RS3 HD0 HD1 HD2 HD3 VDD VDDL VSS drivers
++ RN0 RN1 RN2 RN3 RS0 RS1 RS2 RS3 HD0 HD1 HD2 HD3 VRST VLIFT VDD VDDL VSS drivers
 
 * ---- references --------------------------------------------------------------
 Xbias ENH ENB VBP VBN VECL VCLAMP VDD VSS bias
-Xhold VHOLD VCLIP VDD VSS holdref
+Xhold VHOLD VLIFT VCLIP VDD VSS holdref
 
 * ---- pixels and column line -------------------------------------------------
-* The reset level VRST is ground
 Xtile PIX0 PIX1 PIX2 PIX3 COL RN0 RN1 RN2 RN3 RS0 RS1 RS2 RS3 HD0 HD1 HD2 HD3
-+ SELB0 SELB1 SELB2 SELB3 VSS VHOLD VCLIP VSS pixtile
++ SELB0 SELB1 SELB2 SELB3 VRST VHOLD VCLIP VSS pixtile
 Xload COL VBP VECL ECH ECB VDD VSS colload
 
 * ---- sampling and buffer -----------------------------------------------------

@@ -5,11 +5,11 @@
 .include lvlsh.spice
 
 .subckt drivers
-+ LEN LCLAMP LSAMPLE LBOT LECL LSEL0 LSEL1 LSEL2 LSEL3 LRSTN0 LRSTN1 LRSTN2 LRSTN3
++ LEN LCLAMP LSAMPLE LBOT LECL LLIFT LSEL0 LSEL1 LSEL2 LSEL3 LRSTN0 LRSTN1 LRSTN2 LRSTN3
 + LRSTS0 LRSTS1 LRSTS2 LRSTS3 LHOLD0 LHOLD1 LHOLD2 LHOLD3
 + EN ENB CLAMP CLAMPB SAMPLE SAMPLEB BOT BOTB ECL ECLB SELB0 SELB1 SELB2 SELB3
 + RSTN0 RSTN1 RSTN2 RSTN3 RSTS0 RSTS1 RSTS2 RSTS3 HOLD0 HOLD1 HOLD2 HOLD3
-+ VDD VDDL VSS
++ VRST VLIFT VDD VDDL VSS
 
 * ---- column controls ---------------------------------------------------------
 XSHIFTEN      LEN      EN         ENB        VDD VDDL VSS lvlsh
@@ -71,6 +71,29 @@ XMSWITCH3   RSTN_SUPPLY3  RSTN_ON3    VDD           VDD  sg13_hv_pmos  w=0.5u  l
 XMSLEW3     RSTN_GATE3    VSS         RSTN_SUPPLY3  VDD  sg13_hv_pmos  w=0.3u  l=25u
 XCMILLER3   RSTN3         RSTN_GATE3  cap_cmim      w=8.2u  l=8.2u
 
+* ---- reset level VRST ---------------------------------------------------------
+* Ground through XMVRSTDOWN, except from Lift to Hold, when a unity-gain 5T
+* buffer drives the line to VLIFT. The buffer's tail is a long PMOS switched on
+* by LIFTB itself (0.8 to 1.1 uA over the corners), so it needs no reference
+* while EN is low in Park, Release and Hold, and draws nothing otherwise.
+XSHIFTLIFT    LLIFT    LIFT       LIFTB      VDD VDDL VSS lvlsh
+XMVRSTTAIL  VRST_TAIL     LIFTB       VDD           VDD        sg13_hv_pmos  w=0.3u  l=30u
+* PMOS pair for inputs near 0.3 V; in weak inversion for gm and matching
+XMVRSTINP   VRST_MIRROR   VLIFT  VRST_TAIL     VRST_TAIL  sg13_hv_pmos  w=4u    l=1u
+XMVRSTINN   VRST          VRST        VRST_TAIL     VRST_TAIL  sg13_hv_pmos  w=4u    l=1u
+XMVRSTM1    VRST_MIRROR   VRST_MIRROR VSS           VSS        sg13_hv_nmos  w=2u    l=2u
+XMVRSTM2    VRST          VRST_MIRROR VSS           VSS        sg13_hv_nmos  w=2u    l=2u
+* Takes the line back to ground within a cycle at Hold
+XMVRSTDOWN  VRST          LIFTB       VSS           VSS        sg13_hv_nmos  w=1u    l=0.45u
+
+* VLIFT filter
+* VLIFT is holdref's high-impedance split node and drives only this gate. The
+* capacitor band-limits its noise, which the reset sample and the previous
+* release take without correlation, and takes up the tail's turn-on step
+* through the input gate.
+XCVLIFT1    VLIFT         VSS         cap_cmim      w=20u   l=20u
+XCVLIFT2    VLIFT         VSS         cap_cmim      w=20u   l=20u
+
 * ---- estimated row-line wire loads -------------------------------------------
 * Every row line is loaded with 50 fF of wire until the array is drawn.
 XCWRSTN0  RSTN0  VSS  cparasitic  c=50f
@@ -89,5 +112,8 @@ XCWRSTN3  RSTN3  VSS  cparasitic  c=50f
 XCWRSTS3  RSTS3  VSS  cparasitic  c=50f
 XCWHOLD3  HOLD3  VSS  cparasitic  c=50f
 XCWSELB3  SELB3  VSS  cparasitic  c=50f
+
+* VRST line of a 256-row column: 5.1 mm of wire and 512 M1b drains
+XCWVRST   VRST   VSS  cparasitic  c=1p
 
 .ends drivers

@@ -14,8 +14,7 @@
 //   CLAMP         CLAMP_CYCLES          1        0              clamp falls
 //   FLUSH         FLUSH_CYCLES          10       0              hold[r] falls
 //                                                1              rstn[r], rsts[r], ecl rise
-//   LIFT          LIFT_CYCLES           4        0              rsts[r] falls
-//                                                1              hold[r] rises
+//   LIFT          LIFT_CYCLES           4        0              lift rises
 //   RESET_SETTLE  RESET_SETTLE_CYCLES   22
 //   SAMPLE        SAMPLE_CYCLES + 1     2 + 1    0              bot falls
 //                                                1              sample falls
@@ -24,13 +23,17 @@
 //   SLEEP         SLEEP_CYCLES          1        0              valid, ecl, sel[r], en fall
 //   PARK          PARK_CYCLES           4
 //   RELEASE       RELEASE_CYCLES        6        0              rstn[r] falls
+//   HOLD          HOLD_CYCLES           2        0              rsts[r] falls
+//                                                1              hold[r] rises, lift falls
 //
 // The node-side reset stays on through the reset sample and is released only
 // once the row is deselected and its follower source parked at ground, so the
-// source's fall on deselect cannot pull the node below the hold level.
+// source's fall on deselect cannot pull the node down. The ground-side reset
+// and lift stay on through the release, so the node is left at the lift level
+// and never below the hold level.
 //
-// With the defaults a read takes 141 cycles. RELEASE is followed by at least
-// one idle cycle, so a start held high repeats the read every 142 cycles.
+// With the defaults a read takes 143 cycles. HOLD is followed by at least one
+// idle cycle, so a start held high repeats the read every 144 cycles.
 
 module seq #(
     parameter int WAKE_CYCLES         = 30,
@@ -43,7 +46,8 @@ module seq #(
     parameter int OUTPUT_CYCLES       = 10,
     parameter int SLEEP_CYCLES        = 1,
     parameter int PARK_CYCLES         = 4,
-    parameter int RELEASE_CYCLES      = 6
+    parameter int RELEASE_CYCLES      = 6,
+    parameter int HOLD_CYCLES         = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -58,6 +62,7 @@ module seq #(
     output logic       sample,
     output logic       bot,
     output logic       ecl,
+    output logic       lift,
     output logic       valid
 );
 
@@ -72,16 +77,17 @@ module seq #(
                                     larger(larger(LIFT_CYCLES, RELEASE_CYCLES),
                                            larger(larger(RESET_SETTLE_CYCLES, SAMPLE_CYCLES + 1),
                                                   larger(larger(OUTPUT_CYCLES, SLEEP_CYCLES),
-                                                         PARK_CYCLES))));
+                                                         larger(PARK_CYCLES, HOLD_CYCLES)))));
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
     typedef logic [COUNT_BITS-1:0] count_t;
 
-    // FLUSH and LIFT change a line on their second cycle, and SAMPLE needs bot
+    // FLUSH and HOLD change a line on their second cycle, and SAMPLE needs bot
     // open for two cycles around the sample edge.
     if (WAKE_CYCLES < 1 || SETTLE_CYCLES < 1 || CLAMP_CYCLES < 1 || FLUSH_CYCLES < 2 ||
-        LIFT_CYCLES < 2 || RELEASE_CYCLES < 1 || RESET_SETTLE_CYCLES < 1 ||
-        SAMPLE_CYCLES < 2 || OUTPUT_CYCLES < 1 || SLEEP_CYCLES < 1 || PARK_CYCLES < 1) begin : bad_timing
+        LIFT_CYCLES < 1 || RELEASE_CYCLES < 1 || RESET_SETTLE_CYCLES < 1 ||
+        SAMPLE_CYCLES < 2 || OUTPUT_CYCLES < 1 || SLEEP_CYCLES < 1 || PARK_CYCLES < 1 ||
+        HOLD_CYCLES < 2) begin : bad_timing
         $error("seq: a phase is shorter than its changes need");
     end
 
@@ -97,7 +103,8 @@ module seq #(
         OUTPUT,
         SLEEP,
         PARK,
-        RELEASE
+        RELEASE,
+        HOLD
     } phase_t;
 
     function automatic count_t last_cycle(input phase_t p);
@@ -113,6 +120,7 @@ module seq #(
             OUTPUT:       return count_t'(OUTPUT_CYCLES - 1);
             SLEEP:        return count_t'(SLEEP_CYCLES - 1);
             PARK:         return count_t'(PARK_CYCLES - 1);
+            HOLD:         return count_t'(HOLD_CYCLES - 1);
             default:      return '0;
         endcase
     endfunction
@@ -129,6 +137,7 @@ module seq #(
             OUTPUT:       return SLEEP;
             SLEEP:        return PARK;
             PARK:         return RELEASE;
+            RELEASE:      return HOLD;
             default:      return IDLE;
         endcase
     endfunction
@@ -187,81 +196,52 @@ module seq #(
     // Lines are decoded from the next phase and registered, so each one
     // changes exactly on the edge that starts its cycle and never glitches.
     logic [3:0] row_bit;
-    logic       en_next, clamp_next, sample_next, bot_next, ecl_next, valid_next;
+    logic       en_next, clamp_next, sample_next, bot_next, ecl_next, lift_next, valid_next;
     logic [3:0] sel_next, rstn_next, rsts_next, hold_next;
+    logic       awake, reset_on, lifted, first;
 
     assign row_bit = 4'b0001 << row_next;
+    assign first   = (count_next == '0);
+
+    // Phase groups: the column is awake from WAKE to OUTPUT, the row's reset
+    // pair is on from FLUSH to HOLD, and the lift from LIFT to HOLD's first
+    // cycle.
+    always_comb begin
+        awake    = 1'b0;
+        reset_on = 1'b0;
+        lifted   = 1'b0;
+        case (phase_next)
+            WAKE, SETTLE, CLAMP:                 awake = 1'b1;
+            FLUSH:                     begin awake = 1'b1; reset_on = 1'b1; end
+            LIFT, RESET_SETTLE, SAMPLE, OUTPUT:
+                                       begin awake = 1'b1; reset_on = 1'b1; lifted = 1'b1; end
+            SLEEP, PARK, RELEASE:      begin reset_on = 1'b1; lifted = 1'b1; end
+            HOLD:                      begin reset_on = 1'b1; lifted = first; end
+            default: ;
+        endcase
+    end
 
     always_comb begin
-        en_next     = 1'b0;
-        sel_next    = 4'b0000;
+        en_next     = awake;
+        sel_next    = awake ? row_bit : 4'b0000;
         rstn_next   = 4'b0000;
         rsts_next   = 4'b0000;
         hold_next   = 4'b1111;
-        clamp_next  = 1'b0;
-        sample_next = 1'b0;
-        bot_next    = 1'b1;
+        clamp_next  = (phase_next == WAKE) || (phase_next == SETTLE);
+        sample_next = awake && !(phase_next == OUTPUT) && !(phase_next == SAMPLE && !first);
+        bot_next    = !(phase_next == SAMPLE && count_next < count_t'(SAMPLE_CYCLES));
         ecl_next    = 1'b0;
-        valid_next  = 1'b0;
+        lift_next   = lifted;
+        valid_next  = (phase_next == OUTPUT);
 
-        case (phase_next)
-            WAKE, SETTLE: begin
-                en_next     = 1'b1;
-                sel_next    = row_bit;
-                clamp_next  = 1'b1;
-                sample_next = 1'b1;
-            end
-            CLAMP: begin
-                en_next     = 1'b1;
-                sel_next    = row_bit;
-                sample_next = 1'b1;
-            end
-            FLUSH: begin
-                en_next     = 1'b1;
-                sel_next    = row_bit;
-                sample_next = 1'b1;
-                hold_next   = ~row_bit;
-                if (count_next != '0) begin
-                    rstn_next = row_bit;
-                    rsts_next = row_bit;
-                    ecl_next  = 1'b1;
-                end
-            end
-            LIFT: begin
-                en_next     = 1'b1;
-                sel_next    = row_bit;
-                sample_next = 1'b1;
-                rstn_next   = row_bit;
-                ecl_next    = 1'b1;
-                if (count_next == '0) hold_next = ~row_bit;
-            end
-            RESET_SETTLE: begin
-                en_next     = 1'b1;
-                sel_next    = row_bit;
-                sample_next = 1'b1;
-                rstn_next   = row_bit;
-                ecl_next    = 1'b1;
-            end
-            SAMPLE: begin
-                en_next     = 1'b1;
-                sel_next    = row_bit;
-                sample_next = (count_next == '0);
-                bot_next    = (count_next >= count_t'(SAMPLE_CYCLES));
-                rstn_next   = row_bit;
-                ecl_next    = 1'b1;
-            end
-            OUTPUT: begin
-                en_next     = 1'b1;
-                sel_next    = row_bit;
-                rstn_next   = row_bit;
-                ecl_next    = 1'b1;
-                valid_next  = 1'b1;
-            end
-            SLEEP, PARK: begin
-                rstn_next   = row_bit;
-            end
-            default: ;
-        endcase
+        if (reset_on && !(phase_next == HOLD && !first))
+            hold_next = ~row_bit;
+
+        if (reset_on && !(phase_next == FLUSH && first)) begin
+            ecl_next = awake;
+            if (phase_next != RELEASE && phase_next != HOLD) rstn_next = row_bit;
+            if (phase_next != HOLD)                          rsts_next = row_bit;
+        end
     end
 
     always_ff @(posedge clk or negedge run_n) begin
@@ -275,6 +255,7 @@ module seq #(
             sample <= 1'b0;
             bot    <= 1'b1;
             ecl    <= 1'b0;
+            lift   <= 1'b0;
             valid  <= 1'b0;
         end else begin
             en     <= en_next;
@@ -286,6 +267,7 @@ module seq #(
             sample <= sample_next;
             bot    <= bot_next;
             ecl    <= ecl_next;
+            lift   <= lift_next;
             valid  <= valid_next;
         end
     end

@@ -13,11 +13,12 @@
 //           3       rst_n
 //           2       start
 //           1:0     row[1:0]
-//   dout    21      en
-//           20      clamp
-//           19      sample
-//           18      bot
-//           17      ecl
+//   dout    22      en
+//           21      clamp
+//           20      sample
+//           19      bot
+//           18      ecl
+//           17      lift
 //           16      valid
 //           15:12   sel[3:0]
 //           11:8    rstn[3:0]
@@ -26,7 +27,7 @@
 
 module seq_cosim (
     input  wire [4:0]  din,
-    output wire [21:0] dout
+    output wire [22:0] dout
 );
 
     seq core (
@@ -34,11 +35,12 @@ module seq_cosim (
         .rst_n  (din[3]),
         .start  (din[2]),
         .row    (din[1:0]),
-        .en     (dout[21]),
-        .clamp  (dout[20]),
-        .sample (dout[19]),
-        .bot    (dout[18]),
-        .ecl    (dout[17]),
+        .en     (dout[22]),
+        .clamp  (dout[21]),
+        .sample (dout[20]),
+        .bot    (dout[19]),
+        .ecl    (dout[18]),
+        .lift   (dout[17]),
         .valid  (dout[16]),
         .sel    (dout[15:12]),
         .rstn   (dout[11:8]),

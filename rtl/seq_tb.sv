@@ -19,6 +19,7 @@ module seq_tb;
     localparam int SLEEP_CYCLES        = 1;
     localparam int PARK_CYCLES         = 4;
     localparam int RELEASE_CYCLES      = 6;
+    localparam int HOLD_CYCLES         = 2;
 
     localparam real PERIOD_NS  = 50.0;
     localparam int  ARM_EDGES  = 2;
@@ -34,7 +35,8 @@ module seq_tb;
     localparam int AT_OUTPUT  = AT_SAMPLE + SAMPLE_CYCLES + 1;
     localparam int AT_SLEEP   = AT_OUTPUT + OUTPUT_CYCLES;
     localparam int AT_RELEASE = AT_SLEEP + SLEEP_CYCLES + PARK_CYCLES;
-    localparam int AT_IDLE    = AT_RELEASE + RELEASE_CYCLES;
+    localparam int AT_HOLD    = AT_RELEASE + RELEASE_CYCLES;
+    localparam int AT_IDLE    = AT_HOLD + HOLD_CYCLES;
 
     // ---- device under test --------------------------------------------------
 
@@ -43,7 +45,7 @@ module seq_tb;
     logic       start = 1'b0;
     logic [1:0] row = 2'd0;
 
-    logic       en, clamp, sample, bot, ecl, valid;
+    logic       en, clamp, sample, bot, ecl, lift, valid;
     logic [3:0] sel, rstn, rsts, hold;
 
     seq dut (
@@ -60,6 +62,7 @@ module seq_tb;
         .sample (sample),
         .bot    (bot),
         .ecl    (ecl),
+        .lift   (lift),
         .valid  (valid)
     );
 
@@ -98,27 +101,28 @@ module seq_tb;
         return t >= first && t < stop;
     endfunction
 
-    // Lines in the order {en, clamp, sample, bot, ecl, valid, sel, rstn, rsts, hold}
-    function automatic logic [21:0] expected();
+    // Lines in the order {en, clamp, sample, bot, ecl, lift, valid, sel, rstn, rsts, hold}
+    function automatic logic [22:0] expected();
         logic [3:0] one_hot;
         logic       row_on, row_hold_low, row_rstn, row_rsts;
-        logic       clamp_on, sample_on, bot_on, ecl_on, valid_on;
+        logic       clamp_on, sample_on, bot_on, ecl_on, lift_on, valid_on;
 
         if (!busy)
-            return {1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 4'b0000, 4'b0000, 4'b0000, 4'b1111};
+            return {1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 4'b0000, 4'b0000, 4'b0000, 4'b1111};
 
         one_hot      = 4'b0001 << read_row;
         row_on       = spans(cycle, 0, AT_SLEEP);
         clamp_on     = spans(cycle, 0, AT_CLAMP);
         sample_on    = spans(cycle, 0, AT_SAMPLE + 1);
         bot_on       = !spans(cycle, AT_SAMPLE, AT_SAMPLE + SAMPLE_CYCLES);
-        row_hold_low = spans(cycle, AT_FLUSH, AT_LIFT + 1);
+        row_hold_low = spans(cycle, AT_FLUSH, AT_HOLD + 1);
         row_rstn     = spans(cycle, AT_FLUSH + 1, AT_RELEASE);
-        row_rsts     = spans(cycle, AT_FLUSH + 1, AT_LIFT);
+        row_rsts     = spans(cycle, AT_FLUSH + 1, AT_HOLD);
         ecl_on       = spans(cycle, AT_FLUSH + 1, AT_SLEEP);
+        lift_on      = spans(cycle, AT_LIFT, AT_HOLD + 1);
         valid_on     = spans(cycle, AT_OUTPUT, AT_SLEEP);
 
-        return {row_on, clamp_on, sample_on, bot_on, ecl_on, valid_on,
+        return {row_on, clamp_on, sample_on, bot_on, ecl_on, lift_on, valid_on,
                 row_on ? one_hot : 4'b0000,
                 row_rstn ? one_hot : 4'b0000,
                 row_rsts ? one_hot : 4'b0000,
@@ -129,9 +133,9 @@ module seq_tb;
 
     int failures = 0;
 
-    function automatic string lines(input logic [21:0] v);
-        return $sformatf("en %b clamp %b sample %b bot %b ecl %b valid %b sel %b rstn %b rsts %b hold %b",
-                         v[21], v[20], v[19], v[18], v[17], v[16], v[15:12], v[11:8], v[7:4], v[3:0]);
+    function automatic string lines(input logic [22:0] v);
+        return $sformatf("en %b clamp %b sample %b bot %b ecl %b lift %b valid %b sel %b rstn %b rsts %b hold %b",
+                         v[22], v[21], v[20], v[19], v[18], v[17], v[16], v[15:12], v[11:8], v[7:4], v[3:0]);
     endfunction
 
     task automatic fail(input string what);
@@ -141,9 +145,9 @@ module seq_tb;
     endtask
 
     task automatic check_lines();
-        logic [21:0] got, want;
+        logic [22:0] got, want;
 
-        got  = {en, clamp, sample, bot, ecl, valid, sel, rstn, rsts, hold};
+        got  = {en, clamp, sample, bot, ecl, lift, valid, sel, rstn, rsts, hold};
         want = expected();
 
         if ($isunknown(got))
@@ -154,9 +158,12 @@ module seq_tb;
         if (valid === 1'b1 && bot !== 1'b1)
             fail("valid high while bot is open");
 
-        for (int i = 0; i < 4; i++)
-            if (rstn[i] === 1'b1 && rsts[i] === 1'b1 && hold[i] === 1'b1)
-                fail($sformatf("row %0d: rstn and rsts high with hold high", i));
+        for (int i = 0; i < 4; i++) begin
+            if (rsts[i] === 1'b1 && hold[i] === 1'b1)
+                fail($sformatf("row %0d: rsts and hold high together", i));
+            if (rstn[i] === 1'b1 && sel[i] === 1'b0 && lift !== 1'b1)
+                fail($sformatf("row %0d: node-side reset on, deselected, without the lift", i));
+        end
     endtask
 
     // Outputs are registered, so the middle of the low clock phase sees every
@@ -221,6 +228,7 @@ module seq_tb;
         cycles(8);
 
         // start held high repeats reads back to back
+        wait (!busy);
         @(negedge clk);
         start = 1'b1;
         row   = 2'd3;

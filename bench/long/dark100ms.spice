@@ -6,6 +6,7 @@ dark100ms: 100 ms dark drift of a released pixel
 
 .param vdd = 3.3 vddl = 1.2
 .param qe = 0.3 lux0 = 0 lux1 = 0 lux2 = 0 lux3 = 0
+.param dark0 = 0.8f
 * fA currents into a few fF over 100 ms. At the specification's bound of
 * 1e-15 S the clip diode's gmin alone feeds about 2 fA into the node, so the
 * run takes gmin down to 1e-18, as the leak bench does. An abstol of 1e-18 A
@@ -14,17 +15,18 @@ dark100ms: 100 ms dark drift of a released pixel
 
 * ---- read row 0 twice, then rows 1 and 2, then sleep ------------------------
 * The first read flushes the node from power-up, and the release is taken from
-* the second, once the references have settled. The neighbours' reads after it couple their falls into pixel 0's
-* electrode, so the drift starts from the lowest level it reaches.
+* the second, once the references have settled. The neighbours' reads after
+* it couple their falls into pixel 0's electrode, so the drift starts from
+* the lowest level it reaches.
 Vstart starts 0 PWL(0 0 0.50u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0
 + 50.0u 0 50.002u {vddl} 50.1u {vddl} 50.102u 0
-+ 57.5u 0 57.502u {vddl} 57.6u {vddl} 57.602u 0
-+ 65.0u 0 65.002u {vddl} 65.1u {vddl} 65.102u 0)
++ 58.0u 0 58.002u {vddl} 58.1u {vddl} 58.102u 0
++ 66.0u 0 66.002u {vddl} 66.1u {vddl} 66.102u 0)
 Rstart starts start 200
-Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 150)
-Vclk1 clk1 clk0 PULSE(0 {vddl} 49.7u 2n 2n 23n 50n 150)
-Vclk2 clk2 clk1 PULSE(0 {vddl} 57.2u 2n 2n 23n 50n 150)
-Vclk3 clks clk2 PULSE(0 {vddl} 64.7u 2n 2n 23n 50n 150)
+Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 155)
+Vclk1 clk1 clk0 PULSE(0 {vddl} 49.7u 2n 2n 23n 50n 155)
+Vclk2 clk2 clk1 PULSE(0 {vddl} 57.7u 2n 2n 23n 50n 155)
+Vclk3 clks clk2 PULSE(0 {vddl} 65.7u 2n 2n 23n 50n 155)
 Rclk clks clk 200
 Vrow0 row0s 0 PWL(0 0 57.0u 0 57.002u {vddl} 64.5u {vddl} 64.502u 0)
 Vrow1 row1s 0 PWL(0 0 64.5u 0 64.502u {vddl})
@@ -46,8 +48,8 @@ meas tran release_v find gap at = $&trel
 meas tran vhold_rel find v(xcol.vhold) at = $&trel
 meas tran vhold_end find v(xcol.vhold) at = 100m
 let release_mv = release_v * 1e3
-meas tran low_v min v(pix0) from = 74u to = 100m
-meas tran margin min gap from = 74u to = 100m
+meas tran low_v min v(pix0) from = 75u to = 100m
+meas tran margin min gap from = 75u to = 100m
 let sleep_margin_mv = margin * 1e3
 meas tran pend find v(pix0) at = 100m
 let drift_mv = (pend - low_v) * 1e3

@@ -6,6 +6,7 @@ luxsweep: one pixel from 1 lux to 1e6 lux through the whole column
 
 .param vdd = 3.3 vddl = 1.2
 .param qe = 0.3 lux0 = 1 lux1 = 0 lux2 = 0 lux3 = 0
+.param dark0 = 0.8f
 
 * ---- a flush read, then one read a decade of light ---------------------------
 * Reads every 110 us. Each level stays on through the read that follows it, so a
@@ -19,14 +20,14 @@ Vstart starts 0 PWL(0 0 0.5u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0
 + 660.5u 0 660.502u {vddl} 660.6u {vddl} 660.602u 0
 + 770.5u 0 770.502u {vddl} 770.6u {vddl} 770.602u 0)
 Rstart starts start 200
-Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 150)
-Vclk1 clk1 clk0 PULSE(0 {vddl} 110.2u 2n 2n 23n 50n 150)
-Vclk2 clk2 clk1 PULSE(0 {vddl} 220.2u 2n 2n 23n 50n 150)
-Vclk3 clk3 clk2 PULSE(0 {vddl} 330.2u 2n 2n 23n 50n 150)
-Vclk4 clk4 clk3 PULSE(0 {vddl} 440.2u 2n 2n 23n 50n 150)
-Vclk5 clk5 clk4 PULSE(0 {vddl} 550.2u 2n 2n 23n 50n 150)
-Vclk6 clk6 clk5 PULSE(0 {vddl} 660.2u 2n 2n 23n 50n 150)
-Vclk7 clks clk6 PULSE(0 {vddl} 770.2u 2n 2n 23n 50n 150)
+Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 155)
+Vclk1 clk1 clk0 PULSE(0 {vddl} 110.2u 2n 2n 23n 50n 155)
+Vclk2 clk2 clk1 PULSE(0 {vddl} 220.2u 2n 2n 23n 50n 155)
+Vclk3 clk3 clk2 PULSE(0 {vddl} 330.2u 2n 2n 23n 50n 155)
+Vclk4 clk4 clk3 PULSE(0 {vddl} 440.2u 2n 2n 23n 50n 155)
+Vclk5 clk5 clk4 PULSE(0 {vddl} 550.2u 2n 2n 23n 50n 155)
+Vclk6 clk6 clk5 PULSE(0 {vddl} 660.2u 2n 2n 23n 50n 155)
+Vclk7 clks clk6 PULSE(0 {vddl} 770.2u 2n 2n 23n 50n 155)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
