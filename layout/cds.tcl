@@ -168,7 +168,7 @@ place $mbd $x_mbd $yc
 
 # Gate pads are under the Metal2 minimum area: lengthen both away from the
 # channel. The top one also takes the gate line up to the top edge.
-set top_edge 126.0
+set top_edge 123.0
 proc gate {x w half_pad} {
     global yc top_edge
     set h [expr {$w / 2.0}]
@@ -205,12 +205,12 @@ rect m6 1.5 [expr {[row 4] - 1}] 5.3 [expr {[row 4] + 1}]
 # ---- Y: Msn right, Msp left ---------------------------------------------------
 rect m2 5.085 [expr {$yc - 0.15}] 8.735 [expr {$yc + 0.15}]
 stack 6.91 $yc 2 6
-rect m6 6.09 [expr {$yc - 0.82}] 7.73 124.64
-rect m6 6.09 123.0 37.94 124.64
+rect m6 6.09 114.5 7.73 [expr {$yc + 0.82}]
+rect m6 6.09 114.5 37.94 116.14
 
 # Y on TopMetal1 down the right edge to S at row 4
 set y_tv_4 [expr {[row 4] + 4}]
-rect m6 36.3 [expr {[row 4] + 3}] 37.94 124.64
+rect m6 36.3 [expr {[row 4] + 3}] 37.94 116.14
 rect m6 33.7 [expr {[row 4] + 3}] 37.94 [expr {[row 4] + 5}]
 
 # S at row 1 joins on Metal3 under B, which shields it from the COL plates
@@ -265,7 +265,7 @@ rect m1 30.4 112.6 31.0 [expr {$yc - 1.1}]
 # ==============================================================================
 set y_port [expr {$top_edge - 0.3}]
 port_label COL     1  m5 0.0 [expr {[row 3] - 0.5}] 0.5 [expr {[row 3] + 0.5}]
-port_label Y       2  m6 36.3 122.0 37.94 124.64
+port_label Y       2  m6 36.3 114.5 37.94 116.14
 port_label VCLAMP  3  m4 1.435 $y_port 1.735 $top_edge
 port_label CLAMP   4  m3 [expr {$x_mcn - 0.15}] $y_port [expr {$x_mcn + 0.15}] $top_edge
 port_label CLAMPB  5  m3 [expr {$x_mcp - 0.15}] $y_port [expr {$x_mcp + 0.15}] $top_edge

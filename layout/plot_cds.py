@@ -22,7 +22,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, title, width=360):
+def main(gds, png, width=360):
     if not os.path.isfile(gds):
         sys.exit(f"no layout at {gds}")
     layout = db.Layout()
@@ -53,10 +53,10 @@ def main(gds, png, title, width=360):
     box = top.dbbox()
     height = int(width * box.height() / box.width())
     view.save_image_with_options(png, width, height, 1, 1, 0, db.DBox(), False)
-    print(f"{png}: {title}, {box.width():.2f} x {box.height():.2f} um")
+    print(f"{png}: {top.name} from {gds}, {box.width():.2f} x {box.height():.2f} um")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_cds.py LAYOUT.gds OUT.png TITLE")
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_cds.py LAYOUT.gds OUT.png")
     main(*sys.argv[1:])
