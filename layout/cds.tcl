@@ -1,9 +1,6 @@
 # ==============================================================================
 # cds.tcl  CDS stage layout: MIM common centroid and switches
 # ==============================================================================
-# Coordinates are in um, origin at the lower left. Devices come from the kit's
-# generators; wires and vias are painted in the top cell.
-
 units microns
 snap internal
 
@@ -62,6 +59,9 @@ cellname create cds
 load cds
 
 # ---- devices -----------------------------------------------------------------
+# The generators' own terminal labels are left out, because in the flattened
+# layout they would give many nets the same name.
+
 # One cap_cmim half-unit for Cc, Cs and the dummies (0.35 pF at typical)
 set unit [device cap_cmim {w 14.0 l 16.55 doports 0}]
 
@@ -185,7 +185,7 @@ gate $x_mcp 6.0  0.13
 gate $x_msp 0.6  0.13
 
 # ---- X: Mcn right, Msn left, Msp right, Mcp left ------------------------------
-# Two Metal2 links join neighbouring stripes; a Metal3 jumper under the
+# Two Metal2 links join neighbouring stripes, and a Metal3 jumper under the
 # sample switches joins the links, away from the gate lines above.
 rect m2 2.315 [expr {$yc - 0.15}] 4.455 [expr {$yc + 0.15}]
 rect m2 9.315 [expr {$yc - 0.15}] 12.075 [expr {$yc + 0.15}]
@@ -234,6 +234,7 @@ rect m5 34.5 [expr {$y_b_4 - 0.5}] 36.2 [expr {$y_b_4 + 0.5}]
 stack 35.8 $y_b_4 4 5
 rect m4 35.4 [expr {$y_run - 0.3}] 36.2 [expr {$yc + 0.3}]
 
+# Mbd has both stripes on B
 rect m2 31.015 [expr {$yc - 0.15}] 33.155 [expr {$yc + 0.15}]
 rect m1 32.905 [expr {$yc - 0.1}] 34.035 [expr {$yc + 0.1}]
 rect m2 33.785 [expr {$yc - 0.2}] 34.55 [expr {$yc + 0.2}]
@@ -256,6 +257,7 @@ rect m1 31.655 [expr {$yc - 0.5}] 32.515 [expr {$yc + 0.5}]
 # Source of Mb straight to its ring
 rect m1 29.8 [expr {$yc - 0.3}] 30.2 [expr {$yc + 0.3}]
 
+# VSS rail under the switch row, to the guard rings and the centre strip
 rect m1 0.3 112.6 31.0 113.2
 rect m1 1.7 112.6 2.3 [expr {$yc - 1.6}]
 rect m1 30.4 112.6 31.0 [expr {$yc - 1.1}]
