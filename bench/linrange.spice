@@ -1,32 +1,39 @@
 linrange: linear range at the column output from sequenced reads
 * ==============================================================================
-* linrange.spice  linear range, stepped exposures and column DC sweep
+* linrange.spice  linear range from stepped exposures
 * ==============================================================================
 .include readout.spice
 
 .param vdd = 3.3 vddl = 1.2
-* Read pixel: 4 us exposures stepping by 3000 lux each, about 6000 e- a step
-.param qe = 0.3 lux0 = 3000 lux1 = 0 lux2 = 0 lux3 = 0
+* Read pixel: 4 us exposures in units of 2250 lux, about 4400 e- and 0.1 V at
+* the output a unit. Coarse steps set the line, and half-unit steps from 8
+* place the top of the range within about 0.05 V.
+.param qe = 0.3 lux0 = 2250 lux1 = 0 lux2 = 0 lux3 = 0
 .param dark0 = 0.8f
 * Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
 * every corner, so every release and reset sample is taken on the settled
 * level
 .param t0 = 80u
-.csparam t0 = {t0}
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
 .param iphoto = {lux0 * qe * perlux}
 .param texpose = 4u
 
-* ---- from t0, reads of row 0 every 12 us: a flush, a dark read and ten -------
-* growing exposures
-Vstart starts 0 PWL(0 0 {t0 + 0.5u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0 {t0 + 12.5u} 0
-+ {t0 + 12.502u} {vddl} {t0 + 12.6u} {vddl} {t0 + 12.602u} 0 {t0 + 24.5u} 0 {t0 + 24.502u} {vddl} {t0 + 24.6u} {vddl}
-+ {t0 + 24.602u} 0 {t0 + 36.5u} 0 {t0 + 36.502u} {vddl} {t0 + 36.6u} {vddl} {t0 + 36.602u} 0 {t0 + 48.5u} 0 {t0 + 48.502u} {vddl}
-+ {t0 + 48.6u} {vddl} {t0 + 48.602u} 0 {t0 + 60.5u} 0 {t0 + 60.502u} {vddl} {t0 + 60.6u} {vddl} {t0 + 60.602u} 0 {t0 + 72.5u} 0
-+ {t0 + 72.502u} {vddl} {t0 + 72.6u} {vddl} {t0 + 72.602u} 0 {t0 + 84.5u} 0 {t0 + 84.502u} {vddl} {t0 + 84.6u} {vddl}
-+ {t0 + 84.602u} 0 {t0 + 96.5u} 0 {t0 + 96.502u} {vddl} {t0 + 96.6u} {vddl} {t0 + 96.602u} 0 {t0 + 108.5u} 0
-+ {t0 + 108.502u} {vddl} {t0 + 108.6u} {vddl} {t0 + 108.602u} 0 {t0 + 120.5u} 0 {t0 + 120.502u} {vddl}
-+ {t0 + 120.6u} {vddl} {t0 + 120.602u} 0 {t0 + 132.5u} 0 {t0 + 132.502u} {vddl} {t0 + 132.6u} {vddl} {t0 + 132.602u} 0)
+* ---- from t0, reads of row 0 every 12 us: a flush, a dark read and ----------
+* 11 exposures
+Vstart starts 0 PWL(0 0
++ {t0 + 0.5u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0
++ {t0 + 12.5u} 0 {t0 + 12.502u} {vddl} {t0 + 12.6u} {vddl} {t0 + 12.602u} 0
++ {t0 + 24.5u} 0 {t0 + 24.502u} {vddl} {t0 + 24.6u} {vddl} {t0 + 24.602u} 0
++ {t0 + 36.5u} 0 {t0 + 36.502u} {vddl} {t0 + 36.6u} {vddl} {t0 + 36.602u} 0
++ {t0 + 48.5u} 0 {t0 + 48.502u} {vddl} {t0 + 48.6u} {vddl} {t0 + 48.602u} 0
++ {t0 + 60.5u} 0 {t0 + 60.502u} {vddl} {t0 + 60.6u} {vddl} {t0 + 60.602u} 0
++ {t0 + 72.5u} 0 {t0 + 72.502u} {vddl} {t0 + 72.6u} {vddl} {t0 + 72.602u} 0
++ {t0 + 84.5u} 0 {t0 + 84.502u} {vddl} {t0 + 84.6u} {vddl} {t0 + 84.602u} 0
++ {t0 + 96.5u} 0 {t0 + 96.502u} {vddl} {t0 + 96.6u} {vddl} {t0 + 96.602u} 0
++ {t0 + 108.5u} 0 {t0 + 108.502u} {vddl} {t0 + 108.6u} {vddl} {t0 + 108.602u} 0
++ {t0 + 120.5u} 0 {t0 + 120.502u} {vddl} {t0 + 120.6u} {vddl} {t0 + 120.602u} 0
++ {t0 + 132.5u} 0 {t0 + 132.502u} {vddl} {t0 + 132.6u} {vddl} {t0 + 132.602u} 0
++ {t0 + 144.5u} 0 {t0 + 144.502u} {vddl} {t0 + 144.6u} {vddl} {t0 + 144.602u} 0)
 Rstart starts start 200
 * One clock burst of 155 cycles a read
 Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
@@ -40,101 +47,88 @@ Vclk7 clk7 clk6 PULSE(0 {vddl} {t0 + 84.2u} 2n 2n 23n 50n 155)
 Vclk8 clk8 clk7 PULSE(0 {vddl} {t0 + 96.2u} 2n 2n 23n 50n 155)
 Vclk9 clk9 clk8 PULSE(0 {vddl} {t0 + 108.2u} 2n 2n 23n 50n 155)
 Vclk10 clk10 clk9 PULSE(0 {vddl} {t0 + 120.2u} 2n 2n 23n 50n 155)
-Vclk11 clks clk10 PULSE(0 {vddl} {t0 + 132.2u} 2n 2n 23n 50n 155)
+Vclk11 clk11 clk10 PULSE(0 {vddl} {t0 + 132.2u} 2n 2n 23n 50n 155)
+Vclk12 clks clk11 PULSE(0 {vddl} {t0 + 144.2u} 2n 2n 23n 50n 155)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
 
-* ---- light: level k in the k-th exposure ---------------------------------------
+* ---- light: the exposure before each read, in units of lux0 -------------------
 Vlight0 light0 0 PWL(0 0
-+ {t0 + 19.8u} 0 {t0 + 19.81u} 1 {t0 + 23.8u} 1 {t0 + 23.81u} 0
-+ {t0 + 31.8u} 0 {t0 + 31.81u} 2 {t0 + 35.8u} 2 {t0 + 35.81u} 0
-+ {t0 + 43.8u} 0 {t0 + 43.81u} 3 {t0 + 47.8u} 3 {t0 + 47.81u} 0
-+ {t0 + 55.8u} 0 {t0 + 55.81u} 4 {t0 + 59.8u} 4 {t0 + 59.81u} 0
-+ {t0 + 67.8u} 0 {t0 + 67.81u} 5 {t0 + 71.8u} 5 {t0 + 71.81u} 0
-+ {t0 + 79.8u} 0 {t0 + 79.81u} 6 {t0 + 83.8u} 6 {t0 + 83.81u} 0
-+ {t0 + 91.8u} 0 {t0 + 91.81u} 7 {t0 + 95.8u} 7 {t0 + 95.81u} 0
-+ {t0 + 103.8u} 0 {t0 + 103.81u} 8 {t0 + 107.8u} 8 {t0 + 107.81u} 0
-+ {t0 + 115.8u} 0 {t0 + 115.81u} 9 {t0 + 119.8u} 9 {t0 + 119.81u} 0
-+ {t0 + 127.8u} 0 {t0 + 127.81u} 10 {t0 + 131.8u} 10 {t0 + 131.81u} 0)
++ {t0 + 19.8u} 0 {t0 + 19.81u} 2 {t0 + 23.8u} 2 {t0 + 23.81u} 0
++ {t0 + 31.8u} 0 {t0 + 31.81u} 4 {t0 + 35.8u} 4 {t0 + 35.81u} 0
++ {t0 + 43.8u} 0 {t0 + 43.81u} 6 {t0 + 47.8u} 6 {t0 + 47.81u} 0
++ {t0 + 55.8u} 0 {t0 + 55.81u} 8 {t0 + 59.8u} 8 {t0 + 59.81u} 0
++ {t0 + 67.8u} 0 {t0 + 67.81u} 8.5 {t0 + 71.8u} 8.5 {t0 + 71.81u} 0
++ {t0 + 79.8u} 0 {t0 + 79.81u} 9 {t0 + 83.8u} 9 {t0 + 83.81u} 0
++ {t0 + 91.8u} 0 {t0 + 91.81u} 9.5 {t0 + 95.8u} 9.5 {t0 + 95.81u} 0
++ {t0 + 103.8u} 0 {t0 + 103.81u} 10 {t0 + 107.8u} 10 {t0 + 107.81u} 0
++ {t0 + 115.8u} 0 {t0 + 115.81u} 10.5 {t0 + 119.8u} 10.5 {t0 + 119.81u} 0
++ {t0 + 127.8u} 0 {t0 + 127.81u} 11 {t0 + 131.8u} 11 {t0 + 131.81u} 0
++ {t0 + 139.8u} 0 {t0 + 139.81u} 12 {t0 + 143.8u} 12 {t0 + 143.81u} 0)
 Rlight1 light1 0 1
 Rlight2 light2 0 1
 Rlight3 light3 0 1
 
-* Charge of one exposure step in electrons, as a node voltage
+* Charge of one unit of exposure in electrons, as a node voltage
 Bstep nstep 0 V = {iphoto * texpose / 1.602e-19}
 Rstep nstep 0 1meg
 
-* ---- R4, R5: column sweep of one pixel, the other three dark ------------------
-* A second column with static levels (awake, row 0 selected, the other rows
-* integrating) sees its pixel node ramp from -0.3 to 1.8 V over 20 us, slow
-* enough for the 3 uA load to follow on the line's 1.5 pF
-Xdcbias vdd 0 vbp vbn vecl vclamp vdd 0 bias
-Xdchold vhold vlift vclip vdd 0 holdref
-Xdcload cold vbp vecl 0 vdd vdd 0 colload
-Vsweep pixs 0 PWL(0 -0.3 1u -0.3 21u 1.8)
-Vdark pixd 0 0.12
-Xdc0 pixs cold 0 0 vdd 0    0 vhold vclip 0 pixel
-Vw1 cold col1 0
-Vw2 cold col2 0
-Vw3 cold col3 0
-Xdc1 pixd col1 0 0 vdd vdd 0 vhold vclip 0 pixel
-Xdc2 pixd col2 0 0 vdd vdd 0 vhold vclip 0 pixel
-Xdc3 pixd col3 0 0 vdd vdd 0 vhold vclip 0 pixel
-
 .control
-save v(vout) v(valid) v(nstep) v(pixs) v(cold) v(vhold) i(vw1) i(vw2) i(vw3)
-tran 5n 220u 0 50n uic
+save v(vout) v(valid) v(nstep) v(light0)
+tran 5n 232.5u 0 50n uic
 
-* ---- R4, R5: least dCOL/dPIX over the window, current into deselected wells --
-* The sweep's own slope is a constant 2.1 V in 20 us; dividing by deriv(v(pixs))
-* would fail where the sweep is flat
-let slope = deriv(v(cold)) / (2.1 / 20u)
-let wells = abs(i(vw1)) + abs(i(vw2)) + abs(i(vw3))
-meas tran vhl find v(vhold) at = 20u
-let lo = vhl - 0.015
-meas tran tlo when v(pixs) = $&lo rise = 1
-meas tran thi when v(pixs) = 1.5 rise = 1
-meas tran least_slope min slope from = $&tlo to = $&thi
-meas tran wells_peak max wells from = 1u to = 21u
-let wells_na = wells_peak * 1e9
-print least_slope wells_na
-
-* ---- stepped reads -----------------------------------------------------------
+* ---- VOUT late in each read's Output phase, and the light before it -------------
 meas tran nstep find v(nstep) at = 1u
-meas tran tv1 when v(valid) = 0.6 rise = 2
+meas tran tvf when v(valid) = 0.6 rise = 1
+meas tran tv0 when v(valid) = 0.6 rise = 2
+let ts0 = tv0 + 400n
+meas tran read0 find v(vout) at = $&ts0
+meas tran level0 max v(light0) from = $&tvf to = $&tv0
+meas tran tv1 when v(valid) = 0.6 rise = 3
 let ts1 = tv1 + 400n
-meas tran read0 find v(vout) at = $&ts1
-meas tran tv2 when v(valid) = 0.6 rise = 3
+meas tran read1 find v(vout) at = $&ts1
+meas tran level1 max v(light0) from = $&tv0 to = $&tv1
+meas tran tv2 when v(valid) = 0.6 rise = 4
 let ts2 = tv2 + 400n
-meas tran read1 find v(vout) at = $&ts2
-meas tran tv3 when v(valid) = 0.6 rise = 4
+meas tran read2 find v(vout) at = $&ts2
+meas tran level2 max v(light0) from = $&tv1 to = $&tv2
+meas tran tv3 when v(valid) = 0.6 rise = 5
 let ts3 = tv3 + 400n
-meas tran read2 find v(vout) at = $&ts3
-meas tran tv4 when v(valid) = 0.6 rise = 5
+meas tran read3 find v(vout) at = $&ts3
+meas tran level3 max v(light0) from = $&tv2 to = $&tv3
+meas tran tv4 when v(valid) = 0.6 rise = 6
 let ts4 = tv4 + 400n
-meas tran read3 find v(vout) at = $&ts4
-meas tran tv5 when v(valid) = 0.6 rise = 6
+meas tran read4 find v(vout) at = $&ts4
+meas tran level4 max v(light0) from = $&tv3 to = $&tv4
+meas tran tv5 when v(valid) = 0.6 rise = 7
 let ts5 = tv5 + 400n
-meas tran read4 find v(vout) at = $&ts5
-meas tran tv6 when v(valid) = 0.6 rise = 7
+meas tran read5 find v(vout) at = $&ts5
+meas tran level5 max v(light0) from = $&tv4 to = $&tv5
+meas tran tv6 when v(valid) = 0.6 rise = 8
 let ts6 = tv6 + 400n
-meas tran read5 find v(vout) at = $&ts6
-meas tran tv7 when v(valid) = 0.6 rise = 8
+meas tran read6 find v(vout) at = $&ts6
+meas tran level6 max v(light0) from = $&tv5 to = $&tv6
+meas tran tv7 when v(valid) = 0.6 rise = 9
 let ts7 = tv7 + 400n
-meas tran read6 find v(vout) at = $&ts7
-meas tran tv8 when v(valid) = 0.6 rise = 9
+meas tran read7 find v(vout) at = $&ts7
+meas tran level7 max v(light0) from = $&tv6 to = $&tv7
+meas tran tv8 when v(valid) = 0.6 rise = 10
 let ts8 = tv8 + 400n
-meas tran read7 find v(vout) at = $&ts8
-meas tran tv9 when v(valid) = 0.6 rise = 10
+meas tran read8 find v(vout) at = $&ts8
+meas tran level8 max v(light0) from = $&tv7 to = $&tv8
+meas tran tv9 when v(valid) = 0.6 rise = 11
 let ts9 = tv9 + 400n
-meas tran read8 find v(vout) at = $&ts9
-meas tran tv10 when v(valid) = 0.6 rise = 11
+meas tran read9 find v(vout) at = $&ts9
+meas tran level9 max v(light0) from = $&tv8 to = $&tv9
+meas tran tv10 when v(valid) = 0.6 rise = 12
 let ts10 = tv10 + 400n
-meas tran read9 find v(vout) at = $&ts10
-meas tran tv11 when v(valid) = 0.6 rise = 12
+meas tran read10 find v(vout) at = $&ts10
+meas tran level10 max v(light0) from = $&tv9 to = $&tv10
+meas tran tv11 when v(valid) = 0.6 rise = 13
 let ts11 = tv11 + 400n
-meas tran read10 find v(vout) at = $&ts11
+meas tran read11 find v(vout) at = $&ts11
+meas tran level11 max v(light0) from = $&tv10 to = $&tv11
 print nstep
 .endc
 .end

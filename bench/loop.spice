@@ -15,7 +15,7 @@ RENB   enb_s enb   10k
 
 * ---- bias and its loads -------------------------------------------------------
 XBIAS  en enb vbp vbn vecl vclamp vdd 0 bias
-XLOAD  col vbp vdd vdd sg13_hv_pmos w=3u l=4u
+XLOAD  col vbp vdd vdd sg13_hv_pmos w=9u l=4u
 VCOL   col   0     1.5
 RCL    vclamp cl   3k
 XCCL   cl    0     cparasitic c=2.8p

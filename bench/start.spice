@@ -16,7 +16,7 @@ RENBE  enbe_s  enbe    1k
 XBIASE ene enbe vbpe vbne vecle vclampe vdde 0 bias
 XNE    nde   vbne  0    0    sg13_hv_nmos w=2u l=2u
 VNE    vdde  nde   0
-XPE    pde   vbpe  vdde vdde sg13_hv_pmos w=3u l=4u
+XPE    pde   vbpe  vdde vdde sg13_hv_pmos w=9u l=4u
 VPE    pde   0     0
 RCLE   vclampe cle 3k
 XCCLE  cle   0     cparasitic c=2.8p
@@ -31,7 +31,7 @@ RENBR  enbr    0       10k
 XBIASR enr enbr vbpr vbnr veclr vclampr vddr 0 bias
 XNR    ndr   vbnr  0    0    sg13_hv_nmos w=2u l=2u
 VNR    vddr  ndr   0
-XPR    pdr   vbpr  vddr vddr sg13_hv_pmos w=3u l=4u
+XPR    pdr   vbpr  vddr vddr sg13_hv_pmos w=9u l=4u
 VPR    pdr   0     0
 RCLR   vclampr clr 3k
 XCCLR  clr   0     cparasitic c=2.8p
@@ -39,7 +39,7 @@ XCWR   veclr 0     cparasitic c=0.2p
 
 * ---- hold references on the ramped supply -------------------------------------
 * holdref carries its own line loads
-XHOLD  vhold vclip vddr 0 holdref
+XHOLD  vhold vlift vclip vddr 0 holdref
 
 .control
 set num_threads=1

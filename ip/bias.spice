@@ -30,7 +30,7 @@ XMON1  VBN   VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
 XMON2  VBN   VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
 XMND   VBN   VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
 XMOP   VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
-XMPD   VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
+XMPD   VBP   VBP   VDD   VDD  sg13_hv_pmos w=9u   l=4u
 
 * ---- clamp reference ----------------------------------------------------------
 * A gate-source multiplier (x1.47) plus a PTAT drop on rppd. The two drifts cancel

@@ -1,17 +1,29 @@
 * ==============================================================================
 * colload.spice  column current load and anti-eclipse clamp
 * ==============================================================================
-.subckt colload COL VBP VECL ECL ECLB VDD VSS
+.subckt colload COL VBP VECL VCLAMP ECL ECLB VDD VSS
 
 * ---- load --------------------------------------------------------------------
 * Same W/L as the bias reference diode, so it mirrors 3 uA; long L for
-* output resistance and low 1/f noise. Off in sleep (VBP at VDD)
-XMld COL VBP VDD VDD sg13_hv_pmos w=3u l=4u
+* output resistance and low 1/f noise. Wide for a small saturation voltage:
+* COL reaches VDD - 0.28 V at ss_cold, which the lifted reset level needs for
+* 0.9 V of linear range. Off in sleep (VBP at VDD)
+XMld COL VBP VDD VDD sg13_hv_pmos w=9u l=4u
 
 * ---- anti-eclipse ------------------------------------------------------------
 * Same device and well connection as the pixel follower, so COL is held near
 * VECL plus the follower's own Vsg, about 0.4 V above a dark reset level
 XMecl VSS G COL COL sg13_hv_pmos w=0.6u l=0.5u
+
+* ---- white clip --------------------------------------------------------------
+* Two wide PMOS in series from COL to VSS, the lower one's gate on VCLAMP, so a
+* clipped pixel's signal level stops near VCLAMP + 1.35 V (2.73 V at ff_hot,
+* 2.94 V at tt, 3.11 V at ss_cold, where the load limits first) instead of at
+* VDD. X and the output then end above 0.35 V at full scale. In moderate
+* inversion they take a tenth of the load 0.15 V below that level, above the
+* linear window's top at every corner.
+XMwhite1 WHITE WHITE  COL   COL   sg13_hv_pmos w=16u l=1u
+XMwhite2 VSS   VCLAMP WHITE WHITE sg13_hv_pmos w=16u l=1u
 
 * Gate at VECL while ECL is high, at VDD otherwise
 XMgn  VECL ECL  G   VSS sg13_hv_nmos w=0.3u l=0.45u

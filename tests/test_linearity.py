@@ -65,18 +65,25 @@ class GarbledInput(unittest.TestCase):
             linear_range([0, 2, 1, 3], [0.0, 0.2, 0.1, 0.3])
 
     def test_log_with_a_missing_read(self):
-        text = "nstep = 6000\nread0 = 1.6 at= 1e-6\nread1 = 1.5 at= 2e-6\nread3 = 1.3 at= 3e-6\n"
+        text = ("nstep = 6000\nread0 = 1.6 at= 1e-6\nread1 = 1.5 at= 2e-6\nread3 = 1.3 at= 3e-6\n"
+                "level0 = 0\nlevel1 = 1\nlevel3 = 3\n")
         with self.assertRaises(ValueError):
             reads_from(text)
 
     def test_log_without_step(self):
         with self.assertRaises(ValueError):
-            reads_from("read0 = 1.6\nread1 = 1.5\nread2 = 1.4\n")
+            reads_from("read0 = 1.6\nread1 = 1.5\nread2 = 1.4\nlevel0 = 0\nlevel1 = 1\nlevel2 = 2\n")
+
+    def test_log_without_a_level(self):
+        text = "read0 = 1.6\nread1 = 1.5\nread2 = 1.4\nnstep = 5\nlevel0 = 0\nlevel2 = 2\n"
+        with self.assertRaises(ValueError):
+            reads_from(text)
 
     def test_log_reads_in_order(self):
-        text = "read0 = 1.6 at= 1\nread1 = 1.5 at= 2\nread2 = 1.4 at= 3\nnstep = 5"
+        text = ("read0 = 1.6 at= 1\nread1 = 1.5 at= 2\nread2 = 1.4 at= 3\nnstep = 5\n"
+                "level0 = 0 from= 1 to= 2\nlevel1 = 2 from= 2 to= 3\nlevel2 = 2.5 from= 3 to= 4\n")
         charges, volts = reads_from(text)
-        self.assertEqual(charges, [0, 5, 10])
+        self.assertEqual(charges, [0, 10, 12.5])
         self.assertEqual(volts, [1.6, 1.5, 1.4])
 
 
