@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout frame test unit seq-bench signoff pending dark100ms lux-sweep clean
+.PHONY: all rtl layout frame test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
 
 include rtl/rtl.mk
 
@@ -62,6 +62,9 @@ dark100ms: rtl
 
 lux-sweep: rtl
 	bash bench/long/luxsweep.sh
+
+crossings: rtl layout
+	bash bench/long/crossings.sh
 
 clean:
 	rm -rf build
