@@ -25,8 +25,4 @@ XMpark S  SELB VSS   VSS sg13_hv_nmos w=0.3u l=0.45u
 * ---- overvoltage clip --------------------------------------------------------
 * Minimum p+/n-well diode: its capacitance and leakage load the node
 XDclip PIX VCLIP dpantenna l=0.5u w=0.5u
-
-* ---- wire loads --------------------------------------------------------------
-* 12 um TopMetal2 electrode with its grounded guard, and the node's wiring
-XCel PIX VSS cparasitic c=2.5f
 .ends pixel

@@ -12,11 +12,4 @@ Xpix1 PIX1 COL RSTN1 RSTS1 HOLD1 SELB1 VRST VHOLD VCLIP VSS pixel
 Xpix2 PIX2 COL RSTN2 RSTS2 HOLD2 SELB2 VRST VHOLD VCLIP VSS pixel
 Xpix3 PIX3 COL RSTN3 RSTS3 HOLD3 SELB3 VRST VHOLD VCLIP VSS pixel
 
-* ---- electrode coupling ------------------------------------------------------
-* Side neighbours inside the tile; the grounded guard between electrodes
-* leaves about 0.1 fF of the 0.27 fF an unguarded edge would couple
-XCc01 PIX0 PIX1 cparasitic c=0.1f
-XCc02 PIX0 PIX2 cparasitic c=0.1f
-XCc13 PIX1 PIX3 cparasitic c=0.1f
-XCc23 PIX2 PIX3 cparasitic c=0.1f
 .ends pixtile
