@@ -9,9 +9,15 @@ leak: integration-node leakage, stacked reset against a plain 3T pixel
 
 * ---- plain 3T pixel, bench-local --------------------------------------------
 * One reset device equal to M1a, sourced at the reset level, same clip diode,
-* follower and electrode as the product pixel
+* follower and electrode as the product pixel. Its node-side diffusion is the
+* extracted M1a's (pixel 0, gate RSTN0, on PIX0): 0.102 um2 and 1.28 um,
+* which the bench's post script checks against the simulated tile. The far
+* side is given too, since the kit's model recomputes all four from w when as
+* is left at zero.
+.param plain_ad = 0.102p plain_pd = 1.28u
 .subckt plainpix PIX COL SELB VRST VCLIP VSS
-XM1  PIX  VSS  VRST VSS sg13_hv_nmos w=0.3u l=2u
+XM1  PIX  VSS  VRST VSS sg13_hv_nmos w=0.3u l=2u ad={plain_ad} pd={plain_pd}
++ as=0.102p ps=1.28u
 XMsf VSS  PIX  S    S   sg13_hv_pmos w=0.6u l=0.5u
 XMsel S   SELB COL  COL sg13_hv_pmos w=2u   l=0.4u
 XMpark S  SELB VSS  VSS sg13_hv_nmos w=0.3u l=0.45u
@@ -83,6 +89,11 @@ let floor_fa   = i_floor * 1e15
 let ratio      = i_plain / i_stacked
 let floor_share = i_floor / i_plain
 print vhold_v plain_fa stacked_fa floor_fa ratio floor_share
+
+* Node-side diffusion of the plain device as the model instance holds it
+let plain_ad_um2 = @n.xplain.xm1.nsg13_hv_nmos[ad] * 1e12
+let plain_pd_um = @n.xplain.xm1.nsg13_hv_nmos[pd] * 1e6
+print plain_ad_um2 plain_pd_um
 
 * Reset-path current of the stacked pixel from 20 mV below VHOLD up to 1.4 V,
 * one operating point a step: a .dc sweep loses its way between steps at these
