@@ -105,8 +105,8 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 # via pad comes 0.168 um from the drain and source pads (M1.b). M1a's gate via
 # is narrowed for the same reason and to keep RSTN off the node. The follower
 # has no guard ring: a ring 0.07 um from its gate end adds 0.28 fF to the node.
-# The clip diode has its well contact on one side only, which halves its own
-# anode-to-ring capacitance.
+# The clip diode has its well contact on one side only, which takes its
+# anode-to-ring capacitance from 0.21 to 0.08 fF.
 set nmos_reset [device sg13_hv_nmos w 0.3 l 2 topc 0 polycov 30 viagate 20]
 set nmos_min   [device sg13_hv_nmos w 0.3 l 0.45 topc 0 viagate 0]
 set pmos_sf    [device sg13_hv_pmos w 0.6 l 0.5 guard 0 botc 0]
@@ -118,8 +118,9 @@ set offset     0.095
 # Electrode over 4..16 um in both axes. Only the node column sits under it:
 # the follower (gate contact on top), M1a's drain above it, the clip diode
 # above that, and the via stack between drain and diode. Everything else lies
-# below the electrode, under the row lines, or in the middle band beside it,
-# since a wire under the electrode couples about 19 fF/m into the node.
+# between the electrode and the tile edge, under the row lines, or in the
+# middle band, since a wire under the electrode couples about 19 aF per micron
+# into the node.
 # N-wells on different nets stay 1.8 um apart (NW.b1).
 set node_x  14.00
 set sf_y     3.20
