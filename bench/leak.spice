@@ -95,16 +95,19 @@ let plain_ad_um2 = @n.xplain.xm1.nsg13_hv_nmos[ad] * 1e12
 let plain_pd_um = @n.xplain.xm1.nsg13_hv_nmos[pd] * 1e6
 print plain_ad_um2 plain_pd_um
 
-* Reset-path current of the stacked pixel from 20 mV below VHOLD up to 1.4 V,
-* one operating point a step: a .dc sweep loses its way between steps at these
-* currents. The plain and floor pixels follow the swept node, and the floor
-* current is subtracted, which leaves M1a's own current and cancels the small
-* error that an operating point leaves on every forced node alike.
-option itl1=1000
+* Reset-path current of the stacked pixel from 20 mV below VHOLD up to 1.28 V
+* above it, one operating point a 20 mV step, each starting from the last: a
+* .dc sweep loses its way between steps at these currents. The sweep runs at
+* abstol 1e-17 A, a hundredth of the currents it reports: at 1e-18 A some
+* steps on the extracted tile went to ngspice's transient fallback and came
+* back unsettled. The plain and floor pixels follow the swept node, and the
+* floor current is subtracted, which leaves M1a's own current and cancels the
+* small error that an operating point leaves on every forced node alike.
+option itl1=1000 abstol=1e-17
 set vhold = $&vh
 set low = 0
 set peak = 0
-foreach step -0.02 -0.01 0 0.01 0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.26
+foreach step -0.02 0 0.02 0.04 0.06 0.08 0.1 0.12 0.14 0.16 0.18 0.2 0.22 0.24 0.26 0.28 0.3 0.32 0.34 0.36 0.38 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6 0.62 0.64 0.66 0.68 0.7 0.72 0.74 0.76 0.78 0.8 0.82 0.84 0.86 0.88 0.9 0.92 0.94 0.96 0.98 1 1.02 1.04 1.06 1.08 1.1 1.12 1.14 1.16 1.18 1.2 1.22 1.24 1.26 1.28
   let vnode = $vhold + $step
   alter vsweep dc = $&vnode
   op
