@@ -8,11 +8,15 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout frame test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
+.PHONY: all pydeps rtl layout layout-png frame test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
 
 include rtl/rtl.mk
 
 all: rtl layout
+
+# ---- Python packages ------------------------------------------------------------
+pydeps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ---- sequencer for d_cosim ---------------------------------------------------
 rtl: build/rtl/seq_cosim.vvp
@@ -30,8 +34,13 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 
+# Pictures of both layouts for the datasheet, from the built GDS
+layout-png: pydeps layout
+	$(PYTHON) layout/render.py build/layout/pixtile.gds doc/pixtile_layout.png 640
+	$(PYTHON) layout/render.py build/layout/cds.gds doc/cds_layout.png 300
+
 # ---- main job: one whole-column frame at typical, and its plot ---------------
-frame: rtl
+frame: pydeps rtl layout
 	signoff sim $(CONFIG) frame --corner $(CORNER)
 	$(PYTHON) bench/plot_frame.py build/signoff/column.sim.frame/spec/frame/$(CORNER) \
 	    doc/frame_read.png "signoff sim frame, $(CORNER)"
@@ -54,13 +63,13 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: rtl layout unit seq-bench signoff pending
+test: pydeps rtl layout unit seq-bench signoff pending
 
 # ---- long runs outside CI, recorded in doc/runs -------------------------------
-dark100ms: rtl
+dark100ms: rtl layout
 	bash bench/long/dark100ms.sh
 
-lux-sweep: rtl
+lux-sweep: rtl layout
 	bash bench/long/luxsweep.sh
 
 crossings: rtl layout

@@ -10,7 +10,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
@@ -25,7 +24,7 @@ def render(gds, png, width=800, layers=()):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.load_layout(str(gds), True)
+    index = view.load_layout(str(gds), True)
     view.load_layer_props(str(PROPERTIES))
 
     # Only the chosen layers, when any are named
@@ -37,9 +36,10 @@ def render(gds, png, width=800, layers=()):
             node.visible = (node.source_layer, node.source_datatype) in wanted
         cursor.next()
 
+    # The picture takes the cell's own proportions, not the view's
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    box = view.cellview(index).cell.dbbox()
     height = int(round(width * box.height() / box.width()))
     view.save_image(str(png), width, height)
 
