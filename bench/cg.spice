@@ -8,6 +8,9 @@ cg: conversion gain of one lit pixel through the whole column
 * Only the read pixel is lit: its neighbours hold their level between the two
 * samples of a sequential read, so they load the node as fixed capacitance
 .param qe = 0.3 lux0 = 2000 lux1 = 0 lux2 = 0 lux3 = 0
+* The gain moved by under 0.01% between reltol 1e-4 and 1e-3, which takes a
+* quarter off the run
+.option reltol = 1e-3
 .param dark0 = 0.8f
 * Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
 * every corner, so every release and reset sample is taken on the settled

@@ -6,9 +6,12 @@ linrange: linear range at the column output from sequenced reads
 
 .param vdd = 3.3 vddl = 1.2
 * Read pixel: 4 us exposures in units of 2250 lux, about 4400 e- and 0.1 V at
-* the output a unit. Coarse steps set the line, and half-unit steps from 8
+* the output a unit. Coarse steps set the line, and half-unit steps from 8.5
 * place the top of the range within about 0.05 V.
 .param qe = 0.3 lux0 = 2250 lux1 = 0 lux2 = 0 lux3 = 0
+* The range moved by under 0.1 mV between reltol 1e-4 and 1e-3, which takes a
+* quarter off the run
+.option reltol = 1e-3
 .param dark0 = 0.8f
 * Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
 * every corner, so every release and reset sample is taken on the settled
@@ -19,7 +22,7 @@ linrange: linear range at the column output from sequenced reads
 .param texpose = 4u
 
 * ---- from t0, reads of row 0 every 12 us: a flush, a dark read and ----------
-* 11 exposures
+* 10 exposures
 Vstart starts 0 PWL(0 0
 + {t0 + 0.5u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0
 + {t0 + 12.5u} 0 {t0 + 12.502u} {vddl} {t0 + 12.6u} {vddl} {t0 + 12.602u} 0
@@ -32,8 +35,7 @@ Vstart starts 0 PWL(0 0
 + {t0 + 96.5u} 0 {t0 + 96.502u} {vddl} {t0 + 96.6u} {vddl} {t0 + 96.602u} 0
 + {t0 + 108.5u} 0 {t0 + 108.502u} {vddl} {t0 + 108.6u} {vddl} {t0 + 108.602u} 0
 + {t0 + 120.5u} 0 {t0 + 120.502u} {vddl} {t0 + 120.6u} {vddl} {t0 + 120.602u} 0
-+ {t0 + 132.5u} 0 {t0 + 132.502u} {vddl} {t0 + 132.6u} {vddl} {t0 + 132.602u} 0
-+ {t0 + 144.5u} 0 {t0 + 144.502u} {vddl} {t0 + 144.6u} {vddl} {t0 + 144.602u} 0)
++ {t0 + 132.5u} 0 {t0 + 132.502u} {vddl} {t0 + 132.6u} {vddl} {t0 + 132.602u} 0)
 Rstart starts start 200
 * One clock burst of 155 cycles a read
 Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
@@ -47,25 +49,23 @@ Vclk7 clk7 clk6 PULSE(0 {vddl} {t0 + 84.2u} 2n 2n 23n 50n 155)
 Vclk8 clk8 clk7 PULSE(0 {vddl} {t0 + 96.2u} 2n 2n 23n 50n 155)
 Vclk9 clk9 clk8 PULSE(0 {vddl} {t0 + 108.2u} 2n 2n 23n 50n 155)
 Vclk10 clk10 clk9 PULSE(0 {vddl} {t0 + 120.2u} 2n 2n 23n 50n 155)
-Vclk11 clk11 clk10 PULSE(0 {vddl} {t0 + 132.2u} 2n 2n 23n 50n 155)
-Vclk12 clks clk11 PULSE(0 {vddl} {t0 + 144.2u} 2n 2n 23n 50n 155)
+Vclk11 clks clk10 PULSE(0 {vddl} {t0 + 132.2u} 2n 2n 23n 50n 155)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
 
 * ---- light: the exposure before each read, in units of lux0 -------------------
 Vlight0 light0 0 PWL(0 0
-+ {t0 + 19.8u} 0 {t0 + 19.81u} 2 {t0 + 23.8u} 2 {t0 + 23.81u} 0
-+ {t0 + 31.8u} 0 {t0 + 31.81u} 4 {t0 + 35.8u} 4 {t0 + 35.81u} 0
-+ {t0 + 43.8u} 0 {t0 + 43.81u} 6 {t0 + 47.8u} 6 {t0 + 47.81u} 0
-+ {t0 + 55.8u} 0 {t0 + 55.81u} 8 {t0 + 59.8u} 8 {t0 + 59.81u} 0
-+ {t0 + 67.8u} 0 {t0 + 67.81u} 8.5 {t0 + 71.8u} 8.5 {t0 + 71.81u} 0
-+ {t0 + 79.8u} 0 {t0 + 79.81u} 9 {t0 + 83.8u} 9 {t0 + 83.81u} 0
-+ {t0 + 91.8u} 0 {t0 + 91.81u} 9.5 {t0 + 95.8u} 9.5 {t0 + 95.81u} 0
-+ {t0 + 103.8u} 0 {t0 + 103.81u} 10 {t0 + 107.8u} 10 {t0 + 107.81u} 0
-+ {t0 + 115.8u} 0 {t0 + 115.81u} 10.5 {t0 + 119.8u} 10.5 {t0 + 119.81u} 0
-+ {t0 + 127.8u} 0 {t0 + 127.81u} 11 {t0 + 131.8u} 11 {t0 + 131.81u} 0
-+ {t0 + 139.8u} 0 {t0 + 139.81u} 12 {t0 + 143.8u} 12 {t0 + 143.81u} 0)
++ {t0 + 19.8u} 0 {t0 + 19.81u} 3 {t0 + 23.8u} 3 {t0 + 23.81u} 0
++ {t0 + 31.8u} 0 {t0 + 31.81u} 6 {t0 + 35.8u} 6 {t0 + 35.81u} 0
++ {t0 + 43.8u} 0 {t0 + 43.81u} 8.5 {t0 + 47.8u} 8.5 {t0 + 47.81u} 0
++ {t0 + 55.8u} 0 {t0 + 55.81u} 9 {t0 + 59.8u} 9 {t0 + 59.81u} 0
++ {t0 + 67.8u} 0 {t0 + 67.81u} 9.5 {t0 + 71.8u} 9.5 {t0 + 71.81u} 0
++ {t0 + 79.8u} 0 {t0 + 79.81u} 10 {t0 + 83.8u} 10 {t0 + 83.81u} 0
++ {t0 + 91.8u} 0 {t0 + 91.81u} 10.5 {t0 + 95.8u} 10.5 {t0 + 95.81u} 0
++ {t0 + 103.8u} 0 {t0 + 103.81u} 11 {t0 + 107.8u} 11 {t0 + 107.81u} 0
++ {t0 + 115.8u} 0 {t0 + 115.81u} 11.5 {t0 + 119.8u} 11.5 {t0 + 119.81u} 0
++ {t0 + 127.8u} 0 {t0 + 127.81u} 12 {t0 + 131.8u} 12 {t0 + 131.81u} 0)
 Rlight1 light1 0 1
 Rlight2 light2 0 1
 Rlight3 light3 0 1
@@ -76,7 +76,7 @@ Rstep nstep 0 1meg
 
 .control
 save v(vout) v(valid) v(nstep) v(light0)
-tran 5n 232.5u 0 50n uic
+tran 5n 220.5u 0 50n uic
 
 * ---- VOUT late in each read's Output phase, and the light before it -------------
 meas tran nstep find v(nstep) at = 1u
@@ -125,10 +125,6 @@ meas tran tv10 when v(valid) = 0.6 rise = 12
 let ts10 = tv10 + 400n
 meas tran read10 find v(vout) at = $&ts10
 meas tran level10 max v(light0) from = $&tv9 to = $&tv10
-meas tran tv11 when v(valid) = 0.6 rise = 13
-let ts11 = tv11 + 400n
-meas tran read11 find v(vout) at = $&ts11
-meas tran level11 max v(light0) from = $&tv10 to = $&tv11
 print nstep
 .endc
 .end
