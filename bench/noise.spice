@@ -23,7 +23,8 @@ Rhd0 high hd0 500
 Rhd1 high hd1 500
 Rhd2 high hd2 500
 Rhd3 high hd3 500
-Rcl  0 clamp 500
+Vclamp clamps 0 0
+Rcl  clamps clamp 500
 Rs1  0 sel1 500
 Rs2  0 sel2 500
 Rs3  0 sel3 500
@@ -76,14 +77,21 @@ Cadc vout 0 2p
 + v(xcol.xhold.amp_tail)={vdd - 0.85} v(xcol.xhold.amp_mirror)=0.40 v(xcol.xhold.divider4)={vdd * 7 / 11}
 + v(xcol.xhold.clip_ref)={vdd * 7 / 11 - 0.92} v(xcol.xhold.shunt_gate)=0.43 v(xcol.xhold.sink_bias)=0.52
 + v(xcol.vhold)=0.13 v(xcol.vclip)={vdd * 7 / 11}
-* The Output state's floating Y needs more operating-point iterations
-.option itl1=1000
+* The Output state's floating Y needs more operating-point iterations.
+* The default gmin of 1 pS across the read node's junctions drives about
+* 1.5 pA through the 1 Tohm hold, which lifts the node to 1.6 V and gives
+* the clip diode a false shot noise, so gmin is kept at 1e-15 S
+.option itl1=1000 gmin=1e-15
 
 .control
+set filetype = binary
+
 * ---- sampling state: read gain, node capacitance, column noise --------------
 op
 let kt = 1.380649e-23 * v(kelvin)
+let vlogic = v(vddl)
 set kt = $&kt
+set vlogic = $&vlogic
 ac lin 1 10k 10k
 let gain = abs(v(vout) / v(pix0))
 let gcds = abs(v(xcol.y) / v(xcol.col))
@@ -103,15 +111,26 @@ ac lin 1 100k 100k
 let cx_ff = 1 / (2 * pi * 100k * abs(v(xcol.xcds.x))) * 1e15
 set cx_ff = $&cx_ff
 
-* Follower and load noise at COL from 84 kHz up, where the two samples of a
-* read no longer cancel it: 1 / (2 pi 1.9 us), the 38 cycles from clamp
-* release to sample
+* Noise at COL from 84 kHz up, where the two samples of a read no longer
+* cancel it: 1 / (2 pi 1.9 us), the 38 cycles from clamp release to sample.
+* Each run writes its spectra, device by device, and ptc.noise_post
+* integrates and groups them. ngspice's own per-device totals are not used:
+* in the output state they come out orders of magnitude above the run's total
 alter @ix[acmag] = 0
-noise v(xcol.col) ipix dec 20 84k 1g
-let col_uv = onoise_total * 1e6
-set col_uv = $&col_uv
+noise v(xcol.col) ipix dec 20 84k 1g 1
+setplot previous
+write noise_col.raw
+
+* ---- clamp closed: the level that X keeps when CLAMP opens ------------------
+* Sampled once, so nothing cancels it down to the 1 kHz floor of the estimate
+alter vclamp dc = $vlogic
+op
+noise v(xcol.xcds.x) ipix dec 20 1k 1g 1
+setplot previous
+write noise_x.raw
 
 * ---- output state: held capacitance at Y and buffer noise --------------------
+alter vclamp dc = 0
 alter vsample dc = 0
 alter @iy[acmag] = 1
 op
@@ -119,20 +138,20 @@ ac lin 1 100k 100k
 let cy_ff = 1 / (2 * pi * 100k * abs(v(xcol.y))) * 1e15
 set cy_ff = $&cy_ff
 alter @iy[acmag] = 0
-noise v(vout) ipix dec 20 1k 1g
-let ota_uv = onoise_total * 1e6
+noise v(vout) ipix dec 20 1k 1g 1
+setplot previous
+write noise_out.raw
 
-* ---- sum at the output, referred to the node ---------------------------------
+* ---- figures for the split ---------------------------------------------------
+* The kT/C terms join the post's sum as printed here
 let node_ff  = $node_ff
 let cx_ff    = $cx_ff
 let cy_ff    = $cy_ff
 let uv_per_e = $uv_per_e
-let pixel_uv = sqrt(2) * $gcds * $col_uv
+let gcds     = $gcds
 let clamp_uv = sqrt($kt / (cx_ff * 1e-15)) * 1e6
 let hold_uv  = sqrt($kt / (cy_ff * 1e-15)) * 1e6
-let total_uv = sqrt(pixel_uv^2 + clamp_uv^2 + hold_uv^2 + ota_uv^2)
-let read_e   = total_uv / uv_per_e
-print node_ff cx_ff cy_ff uv_per_e
-print pixel_uv clamp_uv hold_uv ota_uv total_uv read_e
+print node_ff cx_ff cy_ff uv_per_e gcds
+print clamp_uv hold_uv
 .endc
 .end
