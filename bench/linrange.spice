@@ -64,7 +64,7 @@ Rstep nstep 0 1meg
 * enough for the 3 uA load to follow on the line's 1.5 pF
 Xdcbias vdd 0 vbp vbn vecl vclamp vdd 0 bias
 Xdchold vhold vclip vdd 0 holdref
-Xdcload cold vbp vecl 0 vdd vdd 0 colload
+Xdcload cold vbp vecl 0 vdd 0 vdd 0 colload
 Vsweep pixs 0 PWL(0 -0.3 1u -0.3 21u 1.8)
 Vdark pixd 0 0.12
 Xdc0 pixs cold 0 0 vdd 0    0 vhold vclip 0 pixel

@@ -25,12 +25,22 @@ XMS3   VP    KICK  VSS   VSS  sg13_hv_nmos w=0.3u l=2u
 
 * ---- outputs ------------------------------------------------------------------
 * Two core units into the VBN diode, which the OTA and the clamp follower
-* mirror. XMPD has the colload load's W/L, so the load copies its current
+* mirror
 XMON1  VBN   VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
 XMON2  VBN   VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
 XMND   VBN   VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
-XMOP   VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
-XMPD   VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
+
+* Four colload load units into the VBP diode, so the load copies a quarter of
+* its current. The diode's gm then charges the load's gate filter quickly
+* on wake, and its own noise and XMOP's reach the load at half
+XMOPA  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
+XMOPB  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
+XMOPC  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
+XMOPD  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
+XMPDA  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
+XMPDB  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
+XMPDC  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
+XMPDD  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
 
 * ---- clamp reference ----------------------------------------------------------
 * A gate-source multiplier (x1.47) plus a PTAT drop on rppd. The two drifts cancel

@@ -27,7 +27,7 @@ Xhold VHOLD VCLIP VDD VSS holdref
 * The reset level VRST is ground
 Xtile PIX0 PIX1 PIX2 PIX3 COL RN0 RN1 RN2 RN3 RS0 RS1 RS2 RS3 HD0 HD1 HD2 HD3
 + SELB0 SELB1 SELB2 SELB3 VSS VHOLD VCLIP VSS pixtile
-Xload COL VBP VECL ECH ECB VDD VSS colload
+Xload COL VBP VECL ECH ECB ENB VDD VSS colload
 
 * ---- sampling and buffer -----------------------------------------------------
 Xcds COL Y VCLAMP CLH CLB SAH SAB BOH BOB VDD VSS cds

@@ -4,9 +4,21 @@
 .subckt ota INP INN OUT VBN EN ENB VDD VSS
 
 * ---- bias ---------------------------------------------------------------------
-* Mirrors VBN one to one into PB; every PMOS source below is a PB unit
-XMB    PB    VBN   VSS   VSS  sg13_hv_nmos w=2u  l=2u
-XMBP   PB    PB    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+* Mirrors VBN one to one into PD; every PMOS source below is a unit on PB
+XMB    PD    VBN   VSS   VSS  sg13_hv_nmos w=2u  l=2u
+XMBP   PD    PD    VDD   VDD  sg13_hv_pmos w=6u  l=2u
+
+* ---- bias filter --------------------------------------------------------------
+* 1 Mohm on rhigh into the nine PB gates (about 0.5 pF) keeps the noise of
+* VBN and of the mirror above 320 kHz out of the tail and output currents.
+* The filter is shorted from sleep until about 1 us after EN, so the
+* amplifier wakes at full speed, and the timer's slow ramp hands PB over
+* to the filter without a step
+XRF    PD    PB    VSS  rhigh     w=0.5u l=340u
+XMBY   PB    TIMER PD    VDD  sg13_hv_pmos w=1u  l=0.4u
+XMTC   TIMER PD    VDD   VDD  sg13_hv_pmos w=0.3u l=6u
+XMTR   TIMER ENB   VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XCT    TIMER VSS        cap_cmim  w=8u  l=8u
 
 * ---- input stage --------------------------------------------------------------
 * Two tail units. PMOS pair for inputs down to 0.3 V; wide and 1 um long for
@@ -39,6 +51,7 @@ XCC    CZ    OUT        cap_cmim w=28u l=28u
 * ---- power-down clamps --------------------------------------------------------
 * Short switches that hold every internal node at a rail while EN is low
 XSPB   PB    EN    VDD   VDD  sg13_hv_pmos w=1u  l=0.5u
+XSPD   PD    EN    VDD   VDD  sg13_hv_pmos w=1u  l=0.5u
 XSTL   TAIL  ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
 XSD1   D1    ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
 XSN1   N1    ENB   VSS   VSS  sg13_hv_nmos w=1u  l=0.5u
