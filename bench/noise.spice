@@ -122,7 +122,10 @@ setplot previous
 write noise_col.raw
 
 * ---- clamp closed: the level that X keeps when CLAMP opens ------------------
-* Sampled once, so nothing cancels it down to the 1 kHz floor of the estimate
+* Sampled once, so nothing cancels it down to the 1 kHz floor of the estimate.
+* Every run sees the bias filters settled, with their wake bypasses off. What
+* the bypasses leave on the filter capacitors as they turn off, decaying until
+* the samples, is not in this estimate
 alter vclamp dc = $vlogic
 op
 noise v(xcol.xcds.x) ipix dec 20 1k 1g 1

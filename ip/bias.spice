@@ -6,22 +6,26 @@
 * ---- constant-gm core ---------------------------------------------------------
 * Four units against one set the gm ratio and the current follows 1/RS^2.
 * On rppd it spans 0.81 to 1.29 times typical over the corners, against 0.61
-* to 2.0 on rhigh. Long L on the PMOS mirror for output resistance at 3.0 V
-XMC1   VN    VN    VSS   VSS  sg13_hv_nmos w=2u   l=2u
-XMC2A  VP    VN    RS    VSS  sg13_hv_nmos w=2u   l=2u
-XMC2B  VP    VN    RS    VSS  sg13_hv_nmos w=2u   l=2u
-XMC2C  VP    VN    RS    VSS  sg13_hv_nmos w=2u   l=2u
-XMC2D  VP    VN    RS    VSS  sg13_hv_nmos w=2u   l=2u
-XRS    RS    VSS   VSS  rppd     w=1u   l=171u
-XMC3   VP    VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
-XMC4   VN    VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
+* to 2.0 on rhigh. Long L on the PMOS mirror for output resistance at 3.0 V.
+* The core's noise current, through RR, is the clamp level's largest part.
+* Four times the first cut's current on a quarter of the resistor halves its
+* relative noise, and the NMOS at twice the length lower its 1/f noise
+XMC1   VN    VN    VSS   VSS  sg13_hv_nmos w=16u   l=4u
+XMC2A  VP    VN    RS    VSS  sg13_hv_nmos w=16u   l=4u
+XMC2B  VP    VN    RS    VSS  sg13_hv_nmos w=16u   l=4u
+XMC2C  VP    VN    RS    VSS  sg13_hv_nmos w=16u   l=4u
+XMC2D  VP    VN    RS    VSS  sg13_hv_nmos w=16u   l=4u
+XRS    RS    VSS   VSS  rppd     w=4.02u l=171u
+XMC3   VP    VP    VDD   VDD  sg13_hv_pmos w=10u   l=4u
+XMC4   VN    VP    VDD   VDD  sg13_hv_pmos w=10u   l=4u
 
 * ---- start-up -----------------------------------------------------------------
 * The kick device is kept weak because a strong one drags VP far down and the
-* core current, and VREF with it, overshoots for about 100 ns.
+* core current, and VREF with it, overshoots for about 100 ns. It has twice
+* the first cut's width for four times the core.
 XMS1   KICK  ENB   VDD   VDD  sg13_hv_pmos w=0.3u l=40u
 XMS2   KICK  VN    VSS   VSS  sg13_hv_nmos w=1u   l=1u
-XMS3   VP    KICK  VSS   VSS  sg13_hv_nmos w=0.3u l=2u
+XMS3   VP    KICK  VSS   VSS  sg13_hv_nmos w=0.6u l=2u
 
 * ---- outputs ------------------------------------------------------------------
 * Two core units into the VBN diode, which the OTA and the clamp follower
@@ -33,10 +37,10 @@ XMND   VBN   VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
 * Four colload load units into the VBP diode, so the load copies a quarter of
 * its current. The diode's gm then charges the load's gate filter quickly
 * on wake, and its own noise and XMOP's reach the load at half
-XMOPA  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
-XMOPB  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
-XMOPC  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
-XMOPD  VBP   VN    VSS   VSS  sg13_hv_nmos w=2.4u l=2u
+XMOPA  VBP   VN    VSS   VSS  sg13_hv_nmos w=4.8u l=4u
+XMOPB  VBP   VN    VSS   VSS  sg13_hv_nmos w=4.8u l=4u
+XMOPC  VBP   VN    VSS   VSS  sg13_hv_nmos w=4.8u l=4u
+XMOPD  VBP   VN    VSS   VSS  sg13_hv_nmos w=4.8u l=4u
 XMPDA  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
 XMPDB  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
 XMPDC  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
@@ -45,24 +49,42 @@ XMPDD  VBP   VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
 * ---- clamp reference ----------------------------------------------------------
 * A gate-source multiplier (x1.47) plus a PTAT drop on rppd. The two drifts cancel
 * at the slow-cold and fast-hot corners, leaving VCLAMP within 20 mV of 1.6 V.
-XMR    VREF  VP    VDD   VDD  sg13_hv_pmos w=2.5u l=4u
-XRR    VREF  RD    VSS  rppd     w=0.5u l=520u
-XMRN   RD    RG    VSS   VSS  sg13_hv_nmos w=10u  l=2u
-XRA    RD    RG    VSS  rhigh    w=0.5u l=160u
-XRB    RG    VSS   VSS  rhigh    w=0.5u l=340u
+* Four core units on a quarter of the resistance: VREF's source resistance
+* falls to about 85 kohm, which the filter below needs
+XMR    VREF  VP    VDD   VDD  sg13_hv_pmos w=10u   l=4u
+XRR    VREF  RD    VSS  rppd     w=2.02u l=520u
+XMRN   RD    RG    VSS   VSS  sg13_hv_nmos w=40u   l=2u
+XRA    RD    RG    VSS  rhigh    w=1.88u l=160u
+XRB    RG    VSS   VSS  rhigh    w=1.88u l=340u
+
+* ---- clamp reference filter ---------------------------------------------------
+* X keeps VCLAMP's level at the clamp release, so the reference noise counts
+* over its whole band. 700 kohm on rhigh into a 2 pF MOS capacitor (a
+* 1.4 us time constant) averages it over the 3 us before the release. The
+* filter is shorted from sleep until about 1 us after EN, so VCLAMP still
+* wakes at full speed, and the timer's slow ramp hands VF over to the filter
+* without a step. The switch sits in its own well on VREF, because a body at
+* VDD leaves it nearly off at 1.6 V
+XRF    VREF  VF    VSS  rhigh    w=0.5u  l=236u
+XCFV   VSS   VF    VSS   VSS  sg13_hv_nmos w=20u   l=21u
+XMBY   VF    TIMER VREF  VREF sg13_hv_pmos w=4u    l=0.4u
+XMTC   TIMER VP    VDD   VDD  sg13_hv_pmos w=0.3u  l=20u
+XMTR   TIMER ENB   VSS   VSS  sg13_hv_nmos w=0.3u  l=0.45u
+XCT    TIMER VSS        cap_cmim w=8u    l=8u
 
 * ---- clamp follower -----------------------------------------------------------
 * The output side of the pair and mirror is doubled, so the follower sources
 * twice its tail current while slewing up from power-down.
 * Four tail units: COL rising through Cc during wake pushes about 0.4 uA into
-* VCLAMP, which the follower must hold to 1 mV
+* VCLAMP, which the follower must hold to 1 mV. The 20 um pair lowers the
+* output resistance that this current sees
 XMFT1  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
 XMFT2  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
 XMFT3  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
 XMFT4  FT    VBN   VSS   VSS  sg13_hv_nmos w=2u   l=2u
-XMF1   FM    VREF  FT    VSS  sg13_hv_nmos w=10u  l=1u
-XMF2A  VCLAMP VCLAMP FT  VSS  sg13_hv_nmos w=10u  l=1u
-XMF2B  VCLAMP VCLAMP FT  VSS  sg13_hv_nmos w=10u  l=1u
+XMF1   FM    VF    FT    VSS  sg13_hv_nmos w=20u  l=1u
+XMF2A  VCLAMP VCLAMP FT  VSS  sg13_hv_nmos w=20u  l=1u
+XMF2B  VCLAMP VCLAMP FT  VSS  sg13_hv_nmos w=20u  l=1u
 XMF3   FM    FM    VDD   VDD  sg13_hv_pmos w=4u   l=2u
 XMF4A  VCLAMP FM   VDD   VDD  sg13_hv_pmos w=4u   l=2u
 XMF4B  VCLAMP FM   VDD   VDD  sg13_hv_pmos w=4u   l=2u
@@ -83,6 +105,7 @@ XSKK   KICK  ENB   VSS   VSS  sg13_hv_nmos w=1u   l=0.5u
 XSBN   VBN   ENB   VSS   VSS  sg13_hv_nmos w=1u   l=0.5u
 XSBP   VBP   EN    VDD   VDD  sg13_hv_pmos w=1u   l=0.5u
 XSRF   VREF  ENB   VSS   VSS  sg13_hv_nmos w=1u   l=0.5u
+XSVF   VF    ENB   VSS   VSS  sg13_hv_nmos w=1u   l=0.5u
 XSFM   FM    EN    VDD   VDD  sg13_hv_pmos w=1u   l=0.5u
 XSFT   FT    ENB   VSS   VSS  sg13_hv_nmos w=1u   l=0.5u
 XSCL   VCLAMP ENB  VSS   VSS  sg13_hv_nmos w=2u   l=0.5u

@@ -4,19 +4,20 @@
 .subckt colload COL VBP VECL ECL ECLB ENB VDD VSS
 
 * ---- load --------------------------------------------------------------------
-* Same W/L as the bias reference diode, so it mirrors 3 uA; long L for
-* output resistance and low 1/f noise. Off in sleep (VBP at VDD)
+* Same W/L as each of the four bias reference diode units, so it mirrors
+* 3 uA; long L for output resistance and low 1/f noise. Off in sleep (VBP
+* at VDD)
 XMld COL GATE VDD VDD sg13_hv_pmos w=3u l=4u
 
 * ---- gate filter -------------------------------------------------------------
 * The bias line's noise dominated the column's. 1 Mohm on rhigh into 1 pF of
-* gate capacitor makes a 160 kHz pole, below the 84 kHz to MHz band that the
-* two samples of a read pass. A MOS capacitor takes charge only below the
-* threshold, so VBP falls to its level quickly when the column wakes
+* gate capacitor makes a 160 kHz pole, low in the band from 84 kHz to a few
+* MHz that the two samples of a read pass. A MOS capacitor takes charge only
+* below its threshold, so VBP falls to its level quickly when the column wakes
 XRF   VBP   GATE  VSS  rhigh        w=0.5u l=340u
 XCF   VDD   GATE  VDD  VDD  sg13_hv_pmos w=10u  l=21u
 
-* The filter is shorted from sleep until about 1 us after the wake, so the
+* The filter is shorted from sleep until about 2 us after the wake, so the
 * load turns on at full speed. The timer ramps slowly through the switch's
 * threshold, which hands the gate over to the filter without a step
 XMBY  GATE  TIMER VBP  VDD  sg13_hv_pmos w=1u   l=0.4u
