@@ -14,7 +14,7 @@ colsweep: column line against the read pixel's node, the other three dark
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vbp vbn vecl vclamp vdd 0 bias
 Xhold vhold vlift vclip vdd 0 holdref
-Xload col vbp vecl vclamp 0 vdd vdd 0 colload
+Xload col vbp vecl vclamp 0 vdd 0 vdd 0 colload
 
 * ---- read pixel swept, three dark pixels on the line ------------------------
 * The deselected pixels' wells reach COL through their own sources, so each
