@@ -12,8 +12,8 @@ colsweep: column line against the read pixel's node, the other three dark
 * ---- supply, references and load -------------------------------------------
 * Awake, row 0 selected, the other rows integrating
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vbp vbn vecl vclamp vdd 0 bias
-Xhold vhold vlift vclip vdd 0 holdref
+Xbias vdd 0 vbp vbn vecl vclamp vlift vdd 0 bias
+Xhold vhold vclip vdd 0 holdref
 Xload col vbp vecl vclamp 0 vdd 0 vdd 0 colload
 
 * ---- read pixel swept, three dark pixels on the line ------------------------
@@ -34,7 +34,7 @@ Xpix3 pixd col3 0 0 vdd vdd 0 vhold vclip 0 pixel
 + v(xhold.split_gate)=0.67 v(xhold.start)=0 v(xhold.hold_gate)=0.51 v(xhold.hold_split)=0.12
 + v(xhold.amp_tail)={vdd - 0.85} v(xhold.amp_mirror)=0.40 v(xhold.divider4)={vdd * 7 / 11}
 + v(xhold.clip_ref)={vdd * 7 / 11 - 0.92} v(xhold.shunt_gate)=0.43 v(xhold.sink_bias)=0.52
-+ v(vhold)=0.13 v(vclip)={vdd * 7 / 11} v(xhold.lift_gate)=0.74 v(xhold.lift_split)=0.30 v(vlift)=0.30
++ v(vhold)=0.13 v(vclip)={vdd * 7 / 11}
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ XCel PIX VSS cparasitic c=2.5f
 
 * ---- supplies and references ------------------------------------------------
 Vdd  vdd 0 {vdd}
-Xref vhold vlift vclip vdd 0 holdref
+Xref vhold vclip vdd 0 holdref
 
 * ---- integration: reset off, hold on, deselected ----------------------------
 Rrstn rstn 0 1k
@@ -69,7 +69,7 @@ Xfloor pixf col selb vclip 0 floorpix
 + v(xref.split_gate)=0.67 v(xref.start)=0 v(xref.hold_gate)=0.51 v(xref.hold_split)=0.12
 + v(xref.amp_tail)={vdd - 0.85} v(xref.amp_mirror)=0.40 v(xref.divider4)={vdd * 7 / 11}
 + v(xref.clip_ref)={vdd * 7 / 11 - 0.92} v(xref.shunt_gate)=0.43 v(xref.sink_bias)=0.52
-+ v(vhold)=0.13 v(vclip)={vdd * 7 / 11} v(xref.lift_gate)=0.74 v(xref.lift_split)=0.30 v(vlift)=0.30
++ v(vhold)=0.13 v(vclip)={vdd * 7 / 11}
 
 * abstol 1e-18 A lies well below the fA currents measured. Tighter current
 * tolerances (abstol 1e-20 A, reltol 1e-4) stopped single operating points at

@@ -14,7 +14,7 @@ REN    en_s  en    10k
 RENB   enb_s enb   10k
 
 * ---- bias and its loads -------------------------------------------------------
-XBIAS  en enb vbp vbn vecl vclamp vdd 0 bias
+XBIAS  en enb vbp vbn vecl vclamp vlift vdd 0 bias
 XLOAD  col vbp vdd vdd sg13_hv_pmos w=9u l=4u
 VCOL   col   0     1.5
 RCL    vclamp cl   3k

@@ -62,6 +62,8 @@ Rx xcol.xcds.x xcol.vclamp 1e12 noisy = 0
 Ry xcol.y xcol.vclamp 1e12 noisy = 0
 Ix 0 xcol.xcds.x dc 0 ac 0
 Iy 0 xcol.y dc 0 ac 0
+* and for the held lift level while its switch is open
+Rh xcol.xdrv.vlift_held xcol.vlift 1e12 noisy = 0
 
 * Temperature as a node voltage, for kT/C
 Btemp kelvin 0 V = temper + 273.15
@@ -79,7 +81,7 @@ Cadc vout 0 2p
 + v(xcol.xhold.split_gate)=0.67 v(xcol.xhold.start)=0 v(xcol.xhold.hold_gate)=0.51 v(xcol.xhold.hold_split)=0.12
 + v(xcol.xhold.amp_tail)={vdd - 0.85} v(xcol.xhold.amp_mirror)=0.40 v(xcol.xhold.divider4)={vdd * 7 / 11}
 + v(xcol.xhold.clip_ref)={vdd * 7 / 11 - 0.92} v(xcol.xhold.shunt_gate)=0.43 v(xcol.xhold.sink_bias)=0.52
-+ v(xcol.vhold)=0.13 v(xcol.vclip)={vdd * 7 / 11} v(xcol.xhold.lift_gate)=0.74 v(xcol.xhold.lift_split)=0.30 v(xcol.vlift)=0.30
++ v(xcol.vhold)=0.13 v(xcol.vclip)={vdd * 7 / 11}
 * The Output state's floating Y needs more operating-point iterations.
 * The default gmin of 1 pS across the read node's junctions drives about
 * 1.5 pA through the 1 Tohm hold, which lifts the node to 1.6 V and gives
@@ -149,12 +151,20 @@ noise v(vout) ipix dec 20 1k 1g 1
 setplot previous
 write noise_out.raw
 
-* ---- VRST line while lifted ---------------------------------------------------
+* ---- lift level and VRST line -----------------------------------------------
 * The release that starts an integration and the next reset sample each take
-* the line's level, and they are apart by the integration time, so the line's
-* noise is counted from 10 Hz, twice, through the node's gain to the output
+* the line's level, apart by the integration time, so both terms are counted
+* from 10 Hz, twice, through the node's gain to the output. The held lift
+* level is sampled when LIFT rises, with whatever noise the hold capacitor
+* carries from VLIFT at that moment; the buffer's own noise is that of the
+* line while lifted.
 alter vclamp dc = 0
 alter vsample dc = 0
+op
+noise v(xcol.xdrv.vlift_held) ipix dec 20 10 1g 1
+setplot previous
+write noise_vlift.raw
+
 alter vlift dc = $vlogic
 op
 noise v(xcol.vrst) ipix dec 20 10 1g 1

@@ -13,7 +13,7 @@ VENBE  enbe_s  0       pulse({vdd} 0 5u 5n 5n 1 2)
 RENE   ene_s   ene     1k
 RENBE  enbe_s  enbe    1k
 
-XBIASE ene enbe vbpe vbne vecle vclampe vdde 0 bias
+XBIASE ene enbe vbpe vbne vecle vclampe vlifte vdde 0 bias
 XNE    nde   vbne  0    0    sg13_hv_nmos w=2u l=2u
 VNE    vdde  nde   0
 XPE    pde   vbpe  vdde vdde sg13_hv_pmos w=9u l=4u
@@ -28,7 +28,7 @@ RDDR   vddr_s  vddr    10
 RENR   vddr    enr     10k
 RENBR  enbr    0       10k
 
-XBIASR enr enbr vbpr vbnr veclr vclampr vddr 0 bias
+XBIASR enr enbr vbpr vbnr veclr vclampr vliftr vddr 0 bias
 XNR    ndr   vbnr  0    0    sg13_hv_nmos w=2u l=2u
 VNR    vddr  ndr   0
 XPR    pdr   vbpr  vddr vddr sg13_hv_pmos w=9u l=4u
@@ -39,7 +39,7 @@ XCWR   veclr 0     cparasitic c=0.2p
 
 * ---- hold references on the ramped supply -------------------------------------
 * holdref carries its own line loads
-XHOLD  vhold vlift vclip vddr 0 holdref
+XHOLD  vhold vclip vddr 0 holdref
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * ==============================================================================
 * bias.spice  constant-gm bias with enable and clamp follower
 * ==============================================================================
-.subckt bias EN ENB VBP VBN VECL VCLAMP VDD VSS
+.subckt bias EN ENB VBP VBN VECL VCLAMP VLIFT VDD VSS
 
 * ---- constant-gm core ---------------------------------------------------------
 * Four units against one set the gm ratio and the current follows 1/RS^2.
@@ -90,11 +90,16 @@ XMF4A  VCLAMP FM   VDD   VDD  sg13_hv_pmos w=4u   l=2u
 XMF4B  VCLAMP FM   VDD   VDD  sg13_hv_pmos w=4u   l=2u
 XCF    VCLAMP VSS       cap_cmim w=14u  l=14u
 
-* ---- anti-eclipse level -------------------------------------------------------
-* 219/700 of VCLAMP, about 0.5 V: one follower Vsg above it COL sits about
-* 0.4 V over a dark reset level
-XRE1   VCLAMP VECL VSS  rhigh    w=0.5u l=481u
-XRE2   VECL  VSS   VSS  rhigh    w=0.5u l=219u
+* ---- anti-eclipse and lift levels ---------------------------------------------
+* One rhigh divider from VCLAMP: VECL at 306/700, about 0.7 V, where one
+* follower Vsg above it COL sits about 0.4 V over the lifted reset level, and
+* VLIFT at 133/700, about 0.30 V. VLIFT is flat where VHOLD is PTAT, so the
+* lift above VHOLD runs from about 187 mV cold to 162 mV hot. Its 150 kohm tap
+* charges the VRST driver's hold capacitor, and the divider's kT/C on it is the
+* lift's only noise of note.
+XRE1   VCLAMP VECL  VSS  rhigh    w=0.5u l=394u
+XRE2   VECL  VLIFT  VSS  rhigh    w=0.5u l=173u
+XRE3   VLIFT VSS    VSS  rhigh    w=0.5u l=133u
 
 * ---- power-down clamps --------------------------------------------------------
 * Short switches that only pull each node to its rail; their size sets no

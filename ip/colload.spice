@@ -28,7 +28,7 @@ XCT   TIMER VSS        cap_cmim     w=11.3u l=11.3u
 
 * ---- anti-eclipse ------------------------------------------------------------
 * Same device and well connection as the pixel follower, so COL is held near
-* VECL plus the follower's own Vsg, about 0.4 V above a dark reset level
+* VECL plus the follower's own Vsg, about 0.4 V above the lifted reset level
 XMecl VSS G COL COL sg13_hv_pmos w=0.6u l=0.5u
 
 * ---- white clip --------------------------------------------------------------

@@ -20,8 +20,8 @@ Xdrv EN CLAMP SAMPLE BOT ECL LIFT SEL0 SEL1 SEL2 SEL3 RSTN0 RSTN1 RSTN2 RSTN3
 + RN0 RN1 RN2 RN3 RS0 RS1 RS2 RS3 HD0 HD1 HD2 HD3 VRST VLIFT VDD VDDL VSS drivers
 
 * ---- references --------------------------------------------------------------
-Xbias ENH ENB VBP VBN VECL VCLAMP VDD VSS bias
-Xhold VHOLD VLIFT VCLIP VDD VSS holdref
+Xbias ENH ENB VBP VBN VECL VCLAMP VLIFT VDD VSS bias
+Xhold VHOLD VCLIP VDD VSS holdref
 
 * ---- pixels and column line -------------------------------------------------
 Xtile PIX0 PIX1 PIX2 PIX3 COL RN0 RN1 RN2 RN3 RS0 RS1 RS2 RS3 HD0 HD1 HD2 HD3

@@ -73,26 +73,35 @@ XCMILLER3   RSTN3         RSTN_GATE3  cap_cmim      w=8.2u  l=8.2u
 
 * ---- reset level VRST ---------------------------------------------------------
 * Ground through XMVRSTDOWN, except from Lift to Hold, when a unity-gain 5T
-* buffer drives the line to VLIFT. The buffer's tail is a long PMOS switched on
-* by LIFTB itself (0.8 to 1.1 uA over the corners), so it needs no reference
-* while EN is low in Park, Release and Hold, and draws nothing otherwise.
+* buffer drives the line to the held lift level. The buffer's tail is a long
+* PMOS switched on by LIFTB itself (1.6 to 2.3 uA over the corners), so it
+* needs no reference while EN is low in Park, Release and Hold, and draws
+* nothing otherwise.
 XSHIFTLIFT    LLIFT    LIFT       LIFTB      VDD VDDL VSS lvlsh
-XMVRSTTAIL  VRST_TAIL     LIFTB       VDD           VDD        sg13_hv_pmos  w=0.3u  l=30u
+XMVRSTTAIL  VRST_TAIL     LIFTB       VDD           VDD        sg13_hv_pmos  w=0.3u  l=15u
 * PMOS pair for inputs near 0.3 V; in weak inversion for gm and matching
-XMVRSTINP   VRST_MIRROR   VLIFT  VRST_TAIL     VRST_TAIL  sg13_hv_pmos  w=4u    l=1u
+XMVRSTINP   VRST_MIRROR   VLIFT_HELD  VRST_TAIL     VRST_TAIL  sg13_hv_pmos  w=4u    l=1u
 XMVRSTINN   VRST          VRST        VRST_TAIL     VRST_TAIL  sg13_hv_pmos  w=4u    l=1u
 XMVRSTM1    VRST_MIRROR   VRST_MIRROR VSS           VSS        sg13_hv_nmos  w=2u    l=2u
 XMVRSTM2    VRST          VRST_MIRROR VSS           VSS        sg13_hv_nmos  w=2u    l=2u
 * Takes the line back to ground within a cycle at Hold
 XMVRSTDOWN  VRST          LIFTB       VSS           VSS        sg13_hv_nmos  w=1u    l=0.45u
 
-* VLIFT filter
-* VLIFT is holdref's high-impedance split node and drives only this gate. The
-* capacitor band-limits its noise, which the reset sample and the previous
-* release take without correlation, and takes up the tail's turn-on step
-* through the input gate.
-XCVLIFT1    VLIFT         VSS         cap_cmim      w=20u   l=20u
-XCVLIFT2    VLIFT         VSS         cap_cmim      w=20u   l=20u
+* held lift level
+* The hold capacitor follows VLIFT while the column is awake and LIFT is low,
+* from Wake to Flush, and holds it from Lift to Hold and through the sleep
+* that follows, when EN and VLIFT have fallen. The reset sample and the
+* release then take the same input level and the same step from the buffer's
+* turn-on, and the next read starts from the level that it will take again.
+XMVLIFTEN   VLIFT         EN          VLIFT_MID     VSS        sg13_hv_nmos  w=0.3u  l=0.45u
+XMVLIFTSW   VLIFT_MID     LIFTB       VLIFT_HELD    VSS        sg13_hv_nmos  w=0.3u  l=0.45u
+XCVLIFT1    VLIFT_HELD    VSS         cap_cmim      w=26u   l=26u
+XCVLIFT2    VLIFT_HELD    VSS         cap_cmim      w=26u   l=26u
+
+* line capacitor
+* With the line's own 1 pF, 3 pF band-limits the buffer's noise on VRST
+XCVRST1     VRST          VSS         cap_cmim      w=26u   l=26u
+XCVRST2     VRST          VSS         cap_cmim      w=26u   l=26u
 
 * ---- estimated row-line wire loads -------------------------------------------
 * Every row line is loaded with 50 fF of wire until the array is drawn.

@@ -2,7 +2,7 @@
 * holdref.spice  always-on hold and clip line references
 * ==============================================================================
 
-.subckt holdref VHOLD VLIFT VCLIP VDD VSS
+.subckt holdref VHOLD VCLIP VDD VSS
 
 * ---- self-biased current reference -------------------------------------------
 * DELTA sits at kT/q ln 8 above VSS, set by the 1:8 pair in weak inversion. The
@@ -43,34 +43,6 @@ XMHOLDSINK1 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos
 XMHOLDSINK2 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
 XMHOLDSINK3 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
 XMHOLDSINK4 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
-* takes back the lift branch, which returns its current through VHOLD
-XMHOLDSINK5 VHOLD         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
-
-* ---- lift level --------------------------------------------------------------
-* A second self-cascode stacked on VHOLD, so LIFT_SPLIT - VHOLD is near kT/q
-* ln(1 + 1024). With the lift follower's DIBL offset VLIFT - VHOLD is about
-* 177 mV at 27 C, with no offset of its own between the two lines. It is
-* PTAT: about 161 mV at 0 C and 201 mV at 70 C.
-XMPLIFT     LIFT_GATE     BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
-XMLIFTTOP   LIFT_GATE     LIFT_GATE     LIFT_SPLIT    VSS           sg13_hv_nmos  w=16u   l=1u    ng=4
-XMLIFTBOT1  LIFT_SPLIT    LIFT_GATE     LIFT_B1       VSS           sg13_hv_nmos  w=0.5u  l=4u
-XMLIFTBOT2  LIFT_B1       LIFT_GATE     LIFT_B2       VSS           sg13_hv_nmos  w=0.5u  l=4u
-XMLIFTBOT3  LIFT_B2       LIFT_GATE     LIFT_B3       VSS           sg13_hv_nmos  w=0.5u  l=4u
-XMLIFTBOT4  LIFT_B3       LIFT_GATE     LIFT_B4       VSS           sg13_hv_nmos  w=0.5u  l=4u
-XMLIFTBOT5  LIFT_B4       LIFT_GATE     LIFT_B5       VSS           sg13_hv_nmos  w=0.5u  l=4u
-XMLIFTBOT6  LIFT_B5       LIFT_GATE     LIFT_B6       VSS           sg13_hv_nmos  w=0.5u  l=4u
-XMLIFTBOT7  LIFT_B6       LIFT_GATE     LIFT_B7       VSS           sg13_hv_nmos  w=0.5u  l=4u
-XMLIFTBOT8  LIFT_B7       LIFT_GATE     VHOLD         VSS           sg13_hv_nmos  w=0.5u  l=4u
-
-* lift follower
-* Four times the top device at four times its current. The split node alone
-* would charge VLIFT's filter on 1.7 nA for hundreds of microseconds after
-* power-up; the follower lifts it at once.
-XMLIFTFOLLOW VDD          LIFT_GATE     VLIFT         VSS           sg13_hv_nmos  w=64u   l=1u    ng=16
-XMLIFTSINK1 VLIFT         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
-XMLIFTSINK2 VLIFT         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
-XMLIFTSINK3 VLIFT         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
-XMLIFTSINK4 VLIFT         BIAS_N        VSS           VSS           sg13_hv_nmos  w=2u    l=2u
 
 * ---- clip level --------------------------------------------------------------
 * VCLIP is 7/11 of VDD. The capacitor divider sets the ratio at once on any

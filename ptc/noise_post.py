@@ -15,9 +15,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Contributors at the output, in uV rms: (figure, run, instance path). A term
 # without a path takes the rest of its run. The column run is weighted by
 # sqrt(2) gcds, since both samples of a read carry it and the CDS divides it.
-# The VRST run is weighted by sqrt(2) gain, since the release that starts an
-# integration and the next reset sample each take the line's level and the
-# node carries it to the output. The other runs are already at the output
+# The held lift level and VRST runs are weighted by sqrt(2) gain, since the
+# release that starts an integration and the next reset sample each take the
+# line's level and the node carries it to the output. The other runs are
+# already at the output
 TERMS = (
     ("follower_uv",  "col", "xcol.xtile."),
     ("load_uv",      "col", "xcol.xload."),
@@ -27,8 +28,8 @@ TERMS = (
     ("ota_uv",       "out", "xcol.xota."),
     ("vbn_uv",       "out", "xcol.xbias."),
     ("out_other_uv", "out", None),
+    ("vlift_uv",     "vlift", None),
     ("vrst_uv",      "vrst", "xcol.xdrv."),
-    ("vlift_uv",     "vrst", "xcol.xhold."),
     ("vrst_other_uv", "vrst", None),
 )
 
@@ -42,10 +43,11 @@ SHOWN = (
 # Figures the deck computes itself and that join the sum as they are
 DECK_TERMS = ("clamp_uv", "hold_uv")
 
-RUNS = {"col": "noise_col.raw", "x": "noise_x.raw", "out": "noise_out.raw", "vrst": "noise_vrst.raw"}
+RUNS = {"col": "noise_col.raw", "x": "noise_x.raw", "out": "noise_out.raw",
+        "vlift": "noise_vlift.raw", "vrst": "noise_vrst.raw"}
 
 # The deck's figure that scales each weighted run, beside sqrt(2)
-WEIGHTS = {"col": "gcds", "vrst": "gain"}
+WEIGHTS = {"col": "gcds", "vlift": "gain", "vrst": "gain"}
 
 # Device densities must add up to the run's own total at every frequency
 TOLERANCE = 1e-3

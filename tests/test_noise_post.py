@@ -77,7 +77,7 @@ class KnownSplit(unittest.TestCase):
 
     def setUp(self):
         rows = case_rows()
-        self.run = RunFolder({"col": rows, "x": rows, "out": rows, "vrst": rows})
+        self.run = RunFolder({"col": rows, "x": rows, "out": rows, "vlift": rows, "vrst": rows})
         self.result = self.run.figures()
 
     def tearDown(self):
@@ -95,21 +95,21 @@ class KnownSplit(unittest.TestCase):
         self.assertAlmostEqual(self.result["ota_uv"], 1e-7 * output, delta=0.01)
         self.assertAlmostEqual(self.result["vbn_uv"], 2e-7 * output, delta=0.01)
 
-    def test_vrst_terms_carry_both_samples_and_the_node_gain(self):
+    def test_lift_terms_carry_both_samples_and_the_node_gain(self):
         rows = case_rows()
-        renamed = {"onoise_n.xcol.xtile.xpix0.xmsf.nsg13_hv_pmos": "onoise_n.xcol.xdrv.xmvrstinp.nsg13_hv_pmos",
-                   "onoise_n.xcol.xtile.xpix0.xmsf.nsg13_hv_pmos_idid": "onoise_n.xcol.xdrv.xmvrstinp.nsg13_hv_pmos_idid",
-                   "onoise_n.xcol.xload.xmld.nsg13_hv_pmos": "onoise_n.xcol.xhold.xmliftfollow.nsg13_hv_nmos"}
-        line = {renamed.get(name, name): values for name, values in rows.items()}
-        run = RunFolder({"col": rows, "x": rows, "out": rows, "vrst": line})
+        driver = {"onoise_n.xcol.xtile.xpix0.xmsf.nsg13_hv_pmos": "onoise_n.xcol.xdrv.xmvrstinp.nsg13_hv_pmos",
+                  "onoise_n.xcol.xtile.xpix0.xmsf.nsg13_hv_pmos_idid": "onoise_n.xcol.xdrv.xmvrstinp.nsg13_hv_pmos_idid"}
+        line = {driver.get(name, name): values for name, values in rows.items()}
+        held = scaled(rows, "onoise_n.xcol.xota.xm1.nsg13_hv_pmos", 3)
+        run = RunFolder({"col": rows, "x": rows, "out": rows, "vlift": held, "vrst": line})
         try:
             result = run.figures()
         finally:
             run.close()
         scale = math.sqrt(2) * 0.6 * math.sqrt(BAND) * 1e6
+        self.assertAlmostEqual(result["vlift_uv"], math.sqrt(16 + 9 + 4 + 9 + 0.25) * 1e-7 * scale, delta=0.01)
         self.assertAlmostEqual(result["vrst_uv"], 4e-7 * scale, delta=0.01)
-        self.assertAlmostEqual(result["vlift_uv"], 3e-7 * scale, delta=0.01)
-        self.assertAlmostEqual(result["vrst_other_uv"], math.sqrt(4 + 1 + 0.25) * 1e-7 * scale, delta=0.01)
+        self.assertAlmostEqual(result["vrst_other_uv"], math.sqrt(9 + 4 + 1 + 0.25) * 1e-7 * scale, delta=0.01)
 
     def test_rest_of_a_run_goes_to_its_other_term(self):
         output = math.sqrt(BAND) * 1e6
@@ -129,7 +129,7 @@ class KnownSplit(unittest.TestCase):
 class OneChangeMovesOneFigure(unittest.TestCase):
 
     def figures(self, rows):
-        run = RunFolder({"col": rows, "x": rows, "out": rows, "vrst": rows})
+        run = RunFolder({"col": rows, "x": rows, "out": rows, "vlift": rows, "vrst": rows})
         try:
             return run.figures()
         finally:
@@ -191,7 +191,7 @@ class GarbledInput(unittest.TestCase):
 
     def test_missing_run_fails_the_script(self):
         rows = case_rows()
-        run = RunFolder({"col": rows, "x": rows, "out": rows, "vrst": rows})
+        run = RunFolder({"col": rows, "x": rows, "out": rows, "vlift": rows, "vrst": rows})
         try:
             (run.folder / "noise_x.raw").unlink()
             with self.assertRaises(FileNotFoundError):
