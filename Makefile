@@ -43,7 +43,7 @@ layout-png: pydeps layout
 frame: pydeps rtl layout
 	signoff sim $(CONFIG) frame --corner $(CORNER)
 	$(PYTHON) bench/plot_frame.py build/signoff/column.sim.frame/spec/frame/$(CORNER) \
-	    doc/frame_read.png "signoff sim frame, $(CORNER)"
+	    doc/frame_read.png "signoff sim frame, $(CORNER), pixtile and cds extracted"
 
 # ---- tests -------------------------------------------------------------------
 unit:

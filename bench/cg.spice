@@ -8,14 +8,10 @@ cg: conversion gain of one lit pixel through the whole column
 * Only the read pixel is lit: its neighbours hold their level between the two
 * samples of a sequential read, so they load the node as fixed capacitance
 .param qe = 0.3 lux0 = 2000 lux1 = 0 lux2 = 0 lux3 = 0
-* The gain moved by under 0.01% between reltol 1e-4 and 1e-3, which takes a
-* quarter off the run
-.option reltol = 1e-3
 .param dark0 = 0.8f
-* Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
-* every corner, so every release and reset sample is taken on the settled
-* level
-.param t0 = 80u
+* Reads start at t0, once the hold and clip references have settled from
+* power-up
+.param t0 = 20u
 .csparam t0 = {t0}
 .param t1on = {t0 + 8u} t1off = {t0 + 13u} t2on = {t0 + 21.5u} t2off = {t0 + 31.5u}
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
@@ -50,7 +46,7 @@ Rqi ip 0 1meg
 
 .control
 save v(vout) v(valid) v(pix0) v(n1) v(n2) v(ip)
-tran 5n 120u 0 50n uic
+tran 5n 60u 0 50n uic
 
 * ---- VOUT late in the Output phase of each read ------------------------------
 meas tran tv2 when v(valid) = 0.6 rise = 2

@@ -12,10 +12,9 @@ frame: whole column with its sequencer, four photoconductors, three reads
 .option gmin = 1e-15 abstol = 1e-15
 .param qe = 0.3 lux0 = 2000 lux1 = 1000 lux2 = 3000 lux3 = {1000 * lux0}
 .param dark0 = 0.8f
-* Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
-* every corner, so every release and reset sample is taken on the settled
-* level
-.param t0 = 80u
+* Reads start at t0, once the hold and clip references have settled from
+* power-up
+.param t0 = 20u
 .csparam t0 = {t0}
 * Read pixel's exposures: 10 us before read 1, 20 us before reads 2 and 3.
 * Pixel 3 is lit 1000 times brighter than the read pixel before read 3 only.
@@ -63,9 +62,9 @@ Rq2 n2 0 1meg
 
 .control
 save v(vout) v(valid) v(pix0) v(pix1) v(pix2) v(pix3) v(ena) v(bota) v(clampa)
-+ v(samplea) v(rna0) v(xcol.rn0) v(xcol.y) v(xcol.col) v(xcol.xtile.xpix0.x) v(n1) v(n2)
++ v(samplea) v(rna0) v(xcol.rn0) v(xcol.y) v(xcol.col) v(xcol.xtile.xpix0_x) v(n1) v(n2)
 + v(rs0) v(lifta) v(xcol.vrst) v(xcol.vlift) v(xcol.vhold) v(xcol.vclip)
-tran 5n 1.18m 0 50n uic
+tran 5n 1.12m 0 50n uic
 wrdata frame_wave.txt v(vout) v(pix0) v(xcol.col) v(xcol.y) v(ena) v(clampa) v(samplea) v(bota) v(xcol.rn0) v(valid)
 
 * ---- reads: VOUT late in each Output phase, Y just before BOT opens ----------
@@ -107,33 +106,34 @@ let vout_y_spread_mv = (max(max(vy0, vy1), vy2) - min(min(vy0, vy1), vy2)) * 1e3
 print vout_y_mv vout_y_spread_mv
 
 * ---- lifted reset: VRST at the reset sample and at release of read 3 ----------
-* The reset sample is taken when SAMPLE opens, one cycle after BOT; the
-* release ends when RSTS falls
-let vrst_gap = v(xcol.vrst) - v(xcol.vlift)
+* Both against VLIFT as the driver's hold capacitor took it, at the end of
+* Flush; EN and VLIFT fall before the release. The reset sample is taken when
+* SAMPLE opens, one cycle after BOT; the release ends when RSTS falls
+meas tran tl3 when v(lifta) = 0.6 rise = 3
+let tl3e = tl3 - 10n
+meas tran vlift_flush find v(xcol.vlift) at = $&tl3e
 let tsr3 = tb3 + 60n
-meas tran vrst_sample find vrst_gap at = $&tsr3
+meas tran vrst_sample find v(xcol.vrst) at = $&tsr3
 meas tran trs3 when v(rs0) = 0.6 fall = 3
 let trs3e = trs3 - 10n
-meas tran vrst_release find vrst_gap at = $&trs3e
 meas tran vrst_end find v(xcol.vrst) at = $&trs3e
-let vrst_sample_mv = vrst_sample * 1e3
-let vrst_release_mv = vrst_release * 1e3
+let vrst_sample_mv = (vrst_sample - vlift_flush) * 1e3
+let vrst_release_mv = (vrst_end - vlift_flush) * 1e3
 
 * ---- release level above X, its step, and the lowest level after the ---------
 * neighbours' resets. HOLD has taken X to VHOLD 150 ns before the level is
 * taken, and the next exposure starts 100 ns after it. Rows 1 and 2 are read
 * after row 0, pixel 2 clipped by then, and the lowest level is taken over
-* the millisecond after.
-let gap = v(pix0) - v(xcol.xtile.xpix0.x)
+* the millisecond after. X is probed by its name in the extracted tile.
+let gap = v(pix0) - v(xcol.xtile.xpix0_x)
 meas tran tf3 when v(valid) = 0.6 fall = 3
 let trel = tf3 + 0.8u
 meas tran release_v find gap at = $&trel
 meas tran pix_rel find v(pix0) at = $&trel
-meas tran lift_v find v(xcol.vlift) at = $&trel
 meas tran hold_v find v(xcol.vhold) at = $&trel
 let release_mv = release_v * 1e3
 let step_mv = (vrst_end - pix_rel) * 1e3
-let lift_mv = (lift_v - hold_v) * 1e3
+let lift_mv = (vlift_flush - hold_v) * 1e3
 let tp1 = t0 + 84.0u
 let tp2 = t0 + 92.0u
 let tlow = t0 + 100u
@@ -148,6 +148,13 @@ meas tran pend find v(pix0) at = $&tend
 let drift_mv = (pend - pstart) * 1e3
 print vrst_sample_mv vrst_release_mv lift_mv release_mv step_mv
 print pix1_before_v pix2_before_v vclip_v above_x_mv drift_mv
+
+* ---- V5: the clipped neighbour's own read ends at full scale ------------------
+* Pixel 2 sits clipped when row 2 is read, the sixth read
+meas tran tv6 when v(valid) = 0.6 rise = 6
+let ts6 = tv6 + 400n
+meas tran clipped_vout_v find v(vout) at = $&ts6
+print clipped_vout_v
 
 * ---- R3: a load pixel 1000 times brighter -----------------------------------
 meas tran pix3_max_v max v(pix3) from = 0 to = $&tlow

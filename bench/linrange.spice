@@ -9,14 +9,10 @@ linrange: linear range at the column output from sequenced reads
 * the output a unit. Coarse steps set the line, and half-unit steps from 8.5
 * place the top of the range within about 0.05 V.
 .param qe = 0.3 lux0 = 2250 lux1 = 0 lux2 = 0 lux3 = 0
-* The range moved by under 0.1 mV between reltol 1e-4 and 1e-3, which takes a
-* quarter off the run
-.option reltol = 1e-3
 .param dark0 = 0.8f
-* Reads start at t0, once VLIFT has settled from power-up to within 0.1 mV at
-* every corner, so every release and reset sample is taken on the settled
-* level
-.param t0 = 80u
+* Reads start at t0, once the hold and clip references have settled from
+* power-up
+.param t0 = 20u
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
 .param iphoto = {lux0 * qe * perlux}
 .param texpose = 4u
@@ -76,7 +72,7 @@ Rstep nstep 0 1meg
 
 .control
 save v(vout) v(valid) v(nstep) v(light0)
-tran 5n 220.5u 0 50n uic
+tran 5n 160.5u 0 50n uic
 
 * ---- VOUT late in each read's Output phase, and the light before it -------------
 meas tran nstep find v(nstep) at = 1u

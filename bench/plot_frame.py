@@ -33,7 +33,8 @@ def main(argv):
         return 2
     time, wave = read_wave(Path(argv[1]) / "frame_wave.txt")
     micro = [t * 1e6 for t in time]
-    shown = [index for index, t in enumerate(micro) if t <= 100]
+    # The frame bench's reads start at 20 us and rows 1 and 2 end near 120 us
+    shown = [index for index, t in enumerate(micro) if 15 <= t <= 120]
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
     for name, style in (("pix0", "-"), ("col", "-"), ("y", "-"), ("vout", "-")):
@@ -45,10 +46,10 @@ def main(argv):
     for offset, name in enumerate(("en", "rn0", "clamp", "sample", "bot", "valid")):
         level = [value / 1.2 * 0.8 + 1.1 * offset for value in wave[name]]
         lower.plot([micro[i] for i in shown], [level[i] for i in shown], lw=0.7)
-        lower.text(-1, 1.1 * offset + 0.2, name.upper(), fontsize=7, ha="right")
+        lower.text(14, 1.1 * offset + 0.2, name.upper(), fontsize=7, ha="right")
     lower.set_yticks([])
     lower.set_xlabel("time (us)")
-    figure.suptitle(f"Whole column: four reads of pixel 0, then pixels 1 and 2 (schematic, {argv[3]})", fontsize=9)
+    figure.suptitle(f"Whole column: four reads of pixel 0, then pixels 1 and 2 ({argv[3]})", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2])
     return 0
