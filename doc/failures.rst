@@ -6,10 +6,11 @@
 Design failures
 ===============
 
-Each failure below was met in simulation while the first cut was built. The
-bench and corner that showed it are given with it. Every figure here is from
-the schematic, from `signoff sim` of the named bench or, where a block is
-named alone, from a scratch deck of that block.
+Each failure below was met in simulation or in the layout checks. The
+bench and corner that showed it are given with it. Figures are from `signoff
+sim` of the named bench or, where a block is named alone, from a scratch deck
+of that block. They are schematic, except where the drawn tile or CDS stage is
+named as extracted.
 
 1. Pixel
 ========
@@ -266,3 +267,182 @@ its defaults and keeps its own copy of the table.
 The stock flow's routing tracks miss the sg13g2 cells' pins, and detailed
 routing took 358 s. Tracks at 0.48 um by 0.42 um on Metal1 to Metal5 and a
 0.3 layer adjustment bring it to 63 s.
+
+6. Lifted reset
+===============
+
+6.1 Reads taken while VLIFT settled from power-up
+-------------------------------------------------
+
+The first lift level was a second self-cascode in holdref, stacked on VHOLD,
+and its split node drove the VRST buffer's gate and a 1.2 pF filter. On
+1.7 nA the split node needed hundreds of microseconds to charge the filter
+(VLIFT at 70 mV, 9 us after power-up, tt). A follower from the lift gate
+brought VLIFT up at once, but the start-up overshoot of the hold reference
+left VLIFT 43 mV high at 5 us and 0.5 mV high at 50 us. The benches read
+their first pixels within 20 us of power-up, so each read's reset sample and
+the release before it saw different levels: the frame bench gave 23.7 uV/e-
+where the settled column gives 25.8, and the cg bench 6.8 uV/e- when its
+flush read fell in the overshoot. The benches then waited 80 us before their
+first read; 6.3 removed the cause.
+
+6.2 Lift level too noisy
+------------------------
+
+With the extracted tile and CDS stage the noise bench gave 18.0 e- at tt
+against 15 e-.
+The VRST line carried 232 uV at the output from VLIFT and 128 uV from the
+buffer, both sampled twice. VLIFT's noise was the hold reference's current
+noise on nanoamperes, about 1.5 uV/sqrt(Hz) from 1 kHz to 20 kHz at VLIFT. A
+hold capacitor of 4 pF, sampled from Lift to Hold, brought it to 166 uV, and
+2 Mohm of rhigh in front of it to 141 uV (15.0 e-), since the noise lies
+below the corner that any practical filter on this node reaches.
+
+Fix: 6.3.
+
+6.3 Lift level from the awake bias
+----------------------------------
+
+VLIFT is now a tap of the rhigh divider from VCLAMP that also gives VECL,
+about 0.30 V, present only while the column is awake. The VRST buffer's
+4 pF hold capacitor follows it from Wake to Flush and holds it from Lift to
+Hold, when EN has fallen, so the reset sample and the release take the same
+input level and the same step from the buffer's turn-on. The line has 3 pF
+and the buffer a 2 uA tail. The lift terms fell to 44 uV (held level) and
+88 uV (buffer), and the estimate to 13.5 e- at tt (noise bench, extracted
+tile and CDS stage). The divider's 150 kohm tap charges the hold capacitor
+while VCLAMP settles, and the wake time at ss_cold moved from 0.86 to 0.90
+us. Nothing of the lift remains in holdref, so the benches start their
+reads 20 us after power-up.
+
+6.4 Spread of the lift above VHOLD
+----------------------------------
+
+The plan asks VLIFT - VHOLD to stay within 10 mV of 180 mV over the corners.
+A self-cascode ratio stacked on VHOLD is PTAT, and no ratio can hold a PTAT
+difference within +-10 mV from 0 C to 70 C. Three attempts are recorded:
+a ratio of 1024 gave 149.5, 164.4 and 187.5 mV (ss_cold, tt, ff_hot); 1792
+gave 162.6, 178.8 and 203.9 mV; 1024 with a follower gave 160.4, 176.8 and
+201.5 mV. The divider of 6.3 gives a flat VLIFT over a PTAT VHOLD, so the
+difference falls with temperature instead; its figures are in the frame
+bench (lift_mv).
+
+6.5 Linear range lost to the lift
+---------------------------------
+
+The lift raises the dark level of PIX by about 0.17 V, and the read's signal
+level sits higher again by the follower's gate bootstrap at select, about
+0.2 V, since the parked source rises from ground to COL. The linear range at
+ss_cold fell from 1.09 V to 0.957 V, limited by the load's saturation at the
+top of COL. A load three times wider brought it to 0.972 V (schematic tile).
+The linrange bench also stepped its exposures by 0.139 V of output, so a
+mismatch sample could lose a whole step; it now steps by half units near the
+top of the range.
+
+6.6 Clipped read below ground
+-----------------------------
+
+A clipped pixel drives COL to VDD at its signal sample, and X falls to
+VCLAMP - 0.74 (VDD - 1.3 V), below ground at 3.6 V. A single PMOS from COL
+with its gate on VCLAMP (0.6/2 um) took a tenth of the load current at
+2.48 V at tt and cut the column's slope to 0.87 at a PIX of 1.5 V, because a
+device in strong inversion turns on over about 0.45 V. Two 16/1 um PMOS in
+series, in moderate inversion, take half the load at 2.73 to 3.11 V over the
+corners and leave the slope at 0.94.
+
+6.7 Leak sweep through the transient fallback
+---------------------------------------------
+
+On the extracted tile some points of the leak bench's sweep failed Newton,
+gmin and source stepping and went to ngspice's transient operating point,
+which came back unsettled: the sweep's peak read 416 fA at tt and 3.6 V
+where the true current is 3 fA. Steps of 20 mV alone made it worse. The sweep
+now runs at abstol 1e-17 A, and every point converges directly at every
+corner.
+
+6.8 Faster tolerances in the read benches
+-----------------------------------------
+
+At reltol 1e-3 the cg and linrange benches ran a quarter faster and moved by
+under 0.01%, but one mismatch sample of linrange at ss_cold stopped with
+'timestep too small' on the RSTN ramp. Both benches keep reltol 1e-4.
+
+6.9 First planted hold fault too weak
+-------------------------------------
+
+Exchanging the top and bottom widths of the hold self-cascode took VHOLD only
+to 91 mV, because the follower then ran at a much lower density than the
+top device and added its own offset. The planted fault wires the hold
+follower's gate to HOLD_SPLIT instead, which takes VHOLD to 6 mV.
+
+6.10 Clock bursts and the testbench after the Hold phase
+--------------------------------------------------------
+
+With two more cycles a read no longer fit a 150-cycle clock burst that began
+a few cycles before it, and the frame bench's reads of rows 1 and 2, 7.5 us
+apart, would have overlapped longer bursts. The bursts are 155 cycles and
+those reads 8 us apart. The sequencer testbench's held-start test lost its
+third read for the same two cycles; it now starts once the previous read
+has ended.
+
+7. Read noise
+=============
+
+7.1 Read node lifted by gmin
+----------------------------
+
+The first noise bench held the read node through 1 Tohm at the default gmin
+of 1 pS, which pushed about 1.5 pA through it and left the node at 1.6 V
+instead of the reset level, and the clip diode's model counted that current
+as shot noise. The bench now runs at gmin 1e-15 S.
+
+7.2 Clamp level never counted
+-----------------------------
+
+X keeps VCLAMP's value when CLAMP opens, and nothing cancels it. On the first
+cut's design this was 1.23 mV rms at the output, the bias core's noise
+current through the 294 kohm PTAT resistor, so the first cut's true estimate
+was 53.4 e-, not 13.7 e-. The bias core now runs at four times its current
+on a quarter of the resistor, and a 700 kohm and 2 pF filter, shorted for
+about 1 us after EN, sits at the VCLAMP follower's input: 165 uV.
+
+7.3 Bias-line filters
+---------------------
+
+A 1 pF gate capacitor on the load's gate filter was wired with gate and drain
+exchanged, so the filter did nothing. On the single-unit VBP diode, 1 pF
+slowed VBP's settling and the wake went to 1.61 us, while 0.3 pF with
+2 Mohm added 76 uV of resistor noise; four diode units with 1 pF and 1 Mohm
+fixed both. The clamp filter's bypass switch with its body at VDD was nearly
+off at 1.6 V and the wake went to 6.3 us; it now has its own well on VREF.
+A 2.45 pF follower-input capacitor let VREF settle too late at 70 C (wake
+1.61 us at ff_hot); 2 pF keeps it inside.
+
+8. Layout
+=========
+
+8.1 Pixel tile
+--------------
+
+At 0.3 um the kit's gate via pad sits 0.168 um from the drain and source pads
+(M1.b), so the short NMOS have no gate via pad and M1a a narrowed one. Wells
+on different nets need 1.8 um (NW.b1), and wells wider than 3 um get a buried
+layer (NBL.d), which set the well spacing. A 0.36 um tap was under the pSD
+minimum area (pSD.k) and is now 0.36 x 0.72 um. The VCLIP feeds of a pixel
+and its turned neighbour gave two Via3 0.3 um apart (V3.b) and now share one.
+
+The first drawing put 4.6 fF of wiring on each node: every wire under the
+electrode couples about 19 aF/um into it, and the follower's guard ring sat
+0.07 um from its gate. With only the node column under the electrode, a
+follower without a guard ring and a one-sided clip diode contact it is
+3.85 fF, against the plan's 2.5 fF for the electrode and wiring.
+
+8.2 CDS stage
+-------------
+
+The kit's guarded 0.3 um hv NMOS fails Metal1 spacing and area inside its own
+cell, and 0.35 and 0.4 um still fail M1.d, so the sample switch's NMOS is
+0.45 um wide. A TopVia1 between two capacitor top plates sat 0.79 um from
+Vmim against 1.117 um, so the dummy rows are tied beyond the array. TopMetal1
+bridges that overlapped a plate by 0.5 um left width errors (TM1.a) and now
+span the whole gap.

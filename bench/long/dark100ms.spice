@@ -38,10 +38,11 @@ Rlight2 light2 0 1
 Rlight3 light3 0 1
 
 .control
-save v(pix0) v(valid) v(xcol.xtile.xpix0.x) v(xcol.vhold)
+save v(pix0) v(valid) v(xcol.xtile.xpix0_x) v(xcol.vhold)
 tran 5n 100m 0 20u uic
 
-let gap = v(pix0) - v(xcol.xtile.xpix0.x)
+* X is probed by its name in the extracted tile
+let gap = v(pix0) - v(xcol.xtile.xpix0_x)
 meas tran tf2 when v(valid) = 0.6 fall = 2
 let trel = tf2 + 2u
 meas tran release_v find gap at = $&trel
@@ -51,8 +52,11 @@ let release_mv = release_v * 1e3
 meas tran low_v min v(pix0) from = 75u to = 100m
 meas tran margin min gap from = 75u to = 100m
 let sleep_margin_mv = margin * 1e3
+* Drift from the level after the neighbours' reads, signed: the node's own
+* junctions take it down, the film's dark current up
+meas tran pstart find v(pix0) at = 75u
 meas tran pend find v(pix0) at = 100m
-let drift_mv = (pend - low_v) * 1e3
+let drift_mv = (pend - pstart) * 1e3
 print release_mv sleep_margin_mv low_v drift_mv vhold_rel vhold_end
 .endc
 .end
