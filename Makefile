@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all pydeps rtl layout layout-png frame test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
+.PHONY: all pydeps rtl layout layout-png coupling frame test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
 
 include rtl/rtl.mk
 
@@ -33,6 +33,13 @@ layout: build/layout/pixtile.gds build/layout/cds.gds
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# Electrode coupling of the tile from an extraction with a wide sidewall
+# halo: the sign-off's extraction stops at the electrodes' spacing
+coupling: build/layout/pixtile.gds
+	rm -rf build/layout/coupling
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/coupling.tcl < /dev/null > coupling.log
+	$(PYTHON) layout/coupling.py build/layout/coupling/pixtile.spice
 
 # Pictures of both layouts for the datasheet, from the built GDS
 layout-png: pydeps layout
@@ -63,7 +70,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: pydeps rtl layout unit seq-bench signoff pending
+test: pydeps rtl layout unit coupling seq-bench signoff pending
 
 # ---- long runs outside CI, recorded in doc/runs -------------------------------
 dark100ms: rtl layout

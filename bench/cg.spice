@@ -22,10 +22,10 @@ Vstart starts 0 PWL(0 0 {t0 + 0.50u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {
 + {t0 + 14.0u} 0 {t0 + 14.002u} {vddl} {t0 + 14.1u} {vddl} {t0 + 14.102u} 0
 + {t0 + 32.5u} 0 {t0 + 32.502u} {vddl} {t0 + 32.6u} {vddl} {t0 + 32.602u} 0)
 Rstart starts start 200
-* One clock burst of 155 cycles a read
-Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
-Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 13.7u} 2n 2n 23n 50n 155)
-Vclk2 clks clk1 PULSE(0 {vddl} {t0 + 32.2u} 2n 2n 23n 50n 155)
+* One clock burst of 160 cycles a read
+Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 160)
+Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 13.7u} 2n 2n 23n 50n 160)
+Vclk2 clks clk1 PULSE(0 {vddl} {t0 + 32.2u} 2n 2n 23n 50n 160)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200

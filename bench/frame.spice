@@ -33,13 +33,13 @@ Vstart starts 0 PWL(0 0 {t0 + 0.50u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {
 + {t0 + 84.0u} 0 {t0 + 84.002u} {vddl} {t0 + 84.1u} {vddl} {t0 + 84.102u} 0
 + {t0 + 92.0u} 0 {t0 + 92.002u} {vddl} {t0 + 92.1u} {vddl} {t0 + 92.102u} 0)
 Rstart starts start 200
-* One clock burst of 155 cycles a read
-Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
-Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 18.7u} 2n 2n 23n 50n 155)
-Vclk2 clk2 clk1 PULSE(0 {vddl} {t0 + 47.2u} 2n 2n 23n 50n 155)
-Vclk3 clk3 clk2 PULSE(0 {vddl} {t0 + 75.7u} 2n 2n 23n 50n 155)
-Vclk4 clk4 clk3 PULSE(0 {vddl} {t0 + 83.7u} 2n 2n 23n 50n 155)
-Vclk5 clks clk4 PULSE(0 {vddl} {t0 + 91.7u} 2n 2n 23n 50n 155)
+* One clock burst of 160 cycles a read
+Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 160)
+Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 18.7u} 2n 2n 23n 50n 160)
+Vclk2 clk2 clk1 PULSE(0 {vddl} {t0 + 47.2u} 2n 2n 23n 50n 160)
+Vclk3 clk3 clk2 PULSE(0 {vddl} {t0 + 75.7u} 2n 2n 23n 50n 160)
+Vclk4 clk4 clk3 PULSE(0 {vddl} {t0 + 83.7u} 2n 2n 23n 50n 160)
+Vclk5 clks clk4 PULSE(0 {vddl} {t0 + 91.7u} 2n 2n 23n 50n 160)
 Rclk clks clk 200
 Vrow0 row0s 0 PWL(0 0 {t0 + 83.0u} 0 {t0 + 83.002u} {vddl} {t0 + 90.5u} {vddl} {t0 + 90.502u} 0)
 Vrow1 row1s 0 PWL(0 0 {t0 + 90.5u} 0 {t0 + 90.502u} {vddl})
@@ -162,8 +162,10 @@ let r3_shift_mv = abs(vout3 - vout2) * 1e3
 print pix3_max_v r3_shift_mv
 
 * ---- load pixels' disturbance during read 1, in the dark ---------------------
+* Taken once read 1 has ended: HOLD0's fall and rise couple into pixel 1's
+* node and cancel, and the next exposure starts at t0 + 26.5 us
 let td1 = t0 + 18.9u
-let td2 = t0 + 26u
+let td2 = t0 + 26.45u
 meas tran p1a find v(pix1) at = $&td1
 meas tran p1b find v(pix1) at = $&td2
 meas tran p2a find v(pix2) at = $&td1

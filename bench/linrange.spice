@@ -33,35 +33,37 @@ Vstart starts 0 PWL(0 0
 + {t0 + 120.5u} 0 {t0 + 120.502u} {vddl} {t0 + 120.6u} {vddl} {t0 + 120.602u} 0
 + {t0 + 132.5u} 0 {t0 + 132.502u} {vddl} {t0 + 132.6u} {vddl} {t0 + 132.602u} 0)
 Rstart starts start 200
-* One clock burst of 155 cycles a read
-Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 155)
-Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 12.2u} 2n 2n 23n 50n 155)
-Vclk2 clk2 clk1 PULSE(0 {vddl} {t0 + 24.2u} 2n 2n 23n 50n 155)
-Vclk3 clk3 clk2 PULSE(0 {vddl} {t0 + 36.2u} 2n 2n 23n 50n 155)
-Vclk4 clk4 clk3 PULSE(0 {vddl} {t0 + 48.2u} 2n 2n 23n 50n 155)
-Vclk5 clk5 clk4 PULSE(0 {vddl} {t0 + 60.2u} 2n 2n 23n 50n 155)
-Vclk6 clk6 clk5 PULSE(0 {vddl} {t0 + 72.2u} 2n 2n 23n 50n 155)
-Vclk7 clk7 clk6 PULSE(0 {vddl} {t0 + 84.2u} 2n 2n 23n 50n 155)
-Vclk8 clk8 clk7 PULSE(0 {vddl} {t0 + 96.2u} 2n 2n 23n 50n 155)
-Vclk9 clk9 clk8 PULSE(0 {vddl} {t0 + 108.2u} 2n 2n 23n 50n 155)
-Vclk10 clk10 clk9 PULSE(0 {vddl} {t0 + 120.2u} 2n 2n 23n 50n 155)
-Vclk11 clks clk10 PULSE(0 {vddl} {t0 + 132.2u} 2n 2n 23n 50n 155)
+* One clock burst of 160 cycles a read
+Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 160)
+Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 12.2u} 2n 2n 23n 50n 160)
+Vclk2 clk2 clk1 PULSE(0 {vddl} {t0 + 24.2u} 2n 2n 23n 50n 160)
+Vclk3 clk3 clk2 PULSE(0 {vddl} {t0 + 36.2u} 2n 2n 23n 50n 160)
+Vclk4 clk4 clk3 PULSE(0 {vddl} {t0 + 48.2u} 2n 2n 23n 50n 160)
+Vclk5 clk5 clk4 PULSE(0 {vddl} {t0 + 60.2u} 2n 2n 23n 50n 160)
+Vclk6 clk6 clk5 PULSE(0 {vddl} {t0 + 72.2u} 2n 2n 23n 50n 160)
+Vclk7 clk7 clk6 PULSE(0 {vddl} {t0 + 84.2u} 2n 2n 23n 50n 160)
+Vclk8 clk8 clk7 PULSE(0 {vddl} {t0 + 96.2u} 2n 2n 23n 50n 160)
+Vclk9 clk9 clk8 PULSE(0 {vddl} {t0 + 108.2u} 2n 2n 23n 50n 160)
+Vclk10 clk10 clk9 PULSE(0 {vddl} {t0 + 120.2u} 2n 2n 23n 50n 160)
+Vclk11 clks clk10 PULSE(0 {vddl} {t0 + 132.2u} 2n 2n 23n 50n 160)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
 
 * ---- light: the exposure before each read, in units of lux0 -------------------
+* Each exposure starts once the previous read has ended and ends 0.55 us
+* before the next one starts
 Vlight0 light0 0 PWL(0 0
-+ {t0 + 19.8u} 0 {t0 + 19.81u} 3 {t0 + 23.8u} 3 {t0 + 23.81u} 0
-+ {t0 + 31.8u} 0 {t0 + 31.81u} 6 {t0 + 35.8u} 6 {t0 + 35.81u} 0
-+ {t0 + 43.8u} 0 {t0 + 43.81u} 8.5 {t0 + 47.8u} 8.5 {t0 + 47.81u} 0
-+ {t0 + 55.8u} 0 {t0 + 55.81u} 9 {t0 + 59.8u} 9 {t0 + 59.81u} 0
-+ {t0 + 67.8u} 0 {t0 + 67.81u} 9.5 {t0 + 71.8u} 9.5 {t0 + 71.81u} 0
-+ {t0 + 79.8u} 0 {t0 + 79.81u} 10 {t0 + 83.8u} 10 {t0 + 83.81u} 0
-+ {t0 + 91.8u} 0 {t0 + 91.81u} 10.5 {t0 + 95.8u} 10.5 {t0 + 95.81u} 0
-+ {t0 + 103.8u} 0 {t0 + 103.81u} 11 {t0 + 107.8u} 11 {t0 + 107.81u} 0
-+ {t0 + 115.8u} 0 {t0 + 115.81u} 11.5 {t0 + 119.8u} 11.5 {t0 + 119.81u} 0
-+ {t0 + 127.8u} 0 {t0 + 127.81u} 12 {t0 + 131.8u} 12 {t0 + 131.81u} 0)
++ {t0 + 19.95u} 0 {t0 + 19.96u} 3 {t0 + 23.95u} 3 {t0 + 23.96u} 0
++ {t0 + 31.95u} 0 {t0 + 31.96u} 6 {t0 + 35.95u} 6 {t0 + 35.96u} 0
++ {t0 + 43.95u} 0 {t0 + 43.96u} 8.5 {t0 + 47.95u} 8.5 {t0 + 47.96u} 0
++ {t0 + 55.95u} 0 {t0 + 55.96u} 9 {t0 + 59.95u} 9 {t0 + 59.96u} 0
++ {t0 + 67.95u} 0 {t0 + 67.96u} 9.5 {t0 + 71.95u} 9.5 {t0 + 71.96u} 0
++ {t0 + 79.95u} 0 {t0 + 79.96u} 10 {t0 + 83.95u} 10 {t0 + 83.96u} 0
++ {t0 + 91.95u} 0 {t0 + 91.96u} 10.5 {t0 + 95.95u} 10.5 {t0 + 95.96u} 0
++ {t0 + 103.95u} 0 {t0 + 103.96u} 11 {t0 + 107.95u} 11 {t0 + 107.96u} 0
++ {t0 + 115.95u} 0 {t0 + 115.96u} 11.5 {t0 + 119.95u} 11.5 {t0 + 119.96u} 0
++ {t0 + 127.95u} 0 {t0 + 127.96u} 12 {t0 + 131.95u} 12 {t0 + 131.96u} 0)
 Rlight1 light1 0 1
 Rlight2 light2 0 1
 Rlight3 light3 0 1

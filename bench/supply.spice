@@ -14,7 +14,8 @@ Vdd  vdd  0 PWL(0 0 200n {vdd})
 Vddl vddl 0 PWL(0 0 200n {vddl})
 
 * ---- logic inputs ------------------------------------------------------------
-* Row 0 selected and the column awake from 1 us to 21 us, CDS tracking
+* Row 0 selected and the column awake from 1 us to 21 us, CDS tracking, with
+* the VRST buffer on as from Lift to Output
 Vact act 0 PWL(0 0 1u 0 1.002u {vddl} 21u {vddl} 21.002u 0)
 Ren  act en   500
 Rsel0 act sel0 500
@@ -38,7 +39,7 @@ Rr1 0 rs1 500
 Rr2 0 rs2 500
 Rr3 0 rs3 500
 Rec 0 ecl 500
-Rli 0 lift 500
+Rli act lift 500
 
 * ---- dark photoconductors ----------------------------------------------------
 Vlight light 0 0

@@ -162,3 +162,132 @@ corner as given below.
        output to the same node, film included.
      - cg bench 25.4 uV/e- with one pixel lit. The noise bench refers to
        25.0 uV/e- and gives 13.7 e- read noise.
+
+3. Review of the first cut and of the lifted reset
+==================================================
+
+The first cut was read as a whole, netlists, benches, a frame waveform and the
+long runs, and the lifted reset that answers it was then read on its own.
+Results below are from `signoff sim` of the named bench on the design as
+built, with the pixel tile and the CDS stage simulated from their extracted
+layouts and every other block schematic, at the three corners unless one is
+named. Figures marked CI come from the CI run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - V1
+     - The node sits below X after release, 21 to 26 mV from the release
+       itself and 80 to 85 mV once the neighbours are reset, so M1a fills it
+       from X. In the 100 ms dark run at ff_hot the whole drift was this.
+     - serious
+     - The reset ends on a lift: flush at ground, VRST to the lift level,
+       reset sample, deselect, release M1a while M1b drives X, then X to
+       VHOLD and VRST back to ground (Lift and Hold phases).
+     - frame: release 152.7, 139.3 and 151.2 mV above X (tt, ss_cold,
+       ff_hot); lowest level after rows 1 and 2 are read, pixel 2 clipped
+       at 1.97 to 1.99 V before its read, 149.5, 136.4 and 147.9 mV. The
+       column's own row node_above_x holds it at 30 mV or more. make
+       dark100ms: doc/runs/dark100ms.txt.
+   * - V2
+     - The leak ratio at ss is set by M1a's node-side junction, so a drawn
+       diffusion larger than the model's default would halve it, and a plain
+       device with the default would no longer be equal.
+     - serious
+     - M1a drawn with one finger and a single, unshared node-side diffusion;
+       the leak bench's plain device takes the extracted area and perimeter,
+       and a post step voids the run if they differ by 1%.
+     - leak on the extracted tile (signoff/pixtile.toml): 0.102 um2 and
+       1.28 um on both devices; ratio 9.44 to 9.53 at ss_cold, 21.4 to 21.8
+       at tt and 44.7 to 46.4 at ff_hot, at 70 C and 3.0 and 3.6 V.
+   * - V3
+     - Read noise had 9% margin, most of it spent by the load's bias line.
+     - serious
+     - Gate filters on the load and on the buffer's mirror, bypassed for
+       about 2 us after wake; a quieter clamp reference with a filter at the
+       VCLAMP follower's input. The noise bench prints every contributor.
+     - noise (tt): 13.6 e-. At the output: follower 71, load 91, VBP line
+       40, clamp level 164, clamp kT/C 38, hold kT/C 75, buffer 137, VBN
+       line 5, held lift level 56 and VRST buffer 88 uV rms.
+   * - V4
+     - make frame failed on a fresh machine: the plot needs matplotlib.
+     - serious
+     - requirements.txt lists every imported package; make pydeps installs
+       it and runs before make frame and make test.
+     - .ci/run and make frame from a clean clone with an empty HOME.
+   * - V5
+     - A clipped pixel's read drove COL to VDD and Y to -0.12 V.
+     - minor
+     - A white clip on COL: two wide PMOS in series, gated by VCLAMP, stop
+       the signal level near VCLAMP + 1.35 V.
+     - frame: the clipped pixel's own read ends at 0.309, 0.380 and 0.397 V
+       (tt, ss_cold, ff_hot). colsweep: slope of COL over the window 0.94
+       or more. make lux-sweep: doc/runs/luxsweep.txt.
+   * - T1
+     - An always-on follower of about 10 nA leaves VRST 43 mV short at the
+       reset sample; a fast always-on one breaks the power-down budget.
+     - serious
+     - A 5T buffer on the VRST line whose 2 uA tail is switched by LIFT; the
+       line has 3 pF. It follows a lift level held on 2 pF from Lift to
+       Hold.
+     - frame: VRST against the held level 3.4, 0.6 and 4.3 mV at the reset
+       sample and 4.6, 4.7 and 4.3 mV at release, the buffer's offset, the
+       same on every read. supply: power-down current with the buffer off.
+   * - T2
+     - A 110 mV lift less the release step, the line dip and a neighbour's
+       step leaves the node at or below X.
+     - serious
+     - Lift of about 0.18 V above VHOLD; electrode coupling held by the
+       layout.
+     - frame: lift above VHOLD 164, 152 and 162 mV, release step 15.9, 17.2
+       and 15.5 mV. Electrode coupling 0.022 to 0.034 fF a side pair (make
+       coupling, own extraction with a 20 um halo). The spread of the lift
+       is listed (lift-spread).
+   * - T3
+     - A lift large enough for clipped neighbours costs the worst mismatch
+       sample its linear range.
+     - serious
+     - Load three times wider; linrange steps in half units near the top.
+     - linrange (ss_cold): 1.019 V, and 0.979 V the least of ten mismatch
+       samples.
+   * - T4
+     - The VRST line's noise is sampled twice, at the release and at the
+       next reset sample, and was in no budget.
+     - minor
+     - Both samples are counted from 10 Hz. The held lift level and the 3 pF
+       line keep them to 56 and 88 uV (see N2).
+     - noise (tt): vlift_uv and vrst_uv.
+   * - T5
+     - A 3 x 3 common-centroid grid of half units is wider than the 40 um
+       pitch.
+     - minor
+     - Two units wide: half units in rows S C / C C / C C / C S with a dummy
+       row at each end.
+     - signoff/cds.toml: cds_width 37.94 um, DRC clean, LVS matched;
+       cds_gain 0.737 to 0.739.
+   * - N1
+     - The level X keeps from VCLAMP when CLAMP opens was never counted: on
+       the first cut it was 1.23 mV rms at the output, 53 e- in all.
+     - fatal
+     - Bias core at four times its current on a quarter of the resistor and
+       a filter at the clamp follower's input.
+     - noise (tt): vclamp_uv 164 uV.
+   * - N2
+     - The first lift level, from holdref on nanoamperes, carried 166 to
+       232 uV of noise to the output and took tens of microseconds to
+       settle after power-up; read noise 15.6 to 18.0 e- with the extracted
+       tile.
+     - serious
+     - VLIFT from the awake bias's VCLAMP divider, held in the VRST driver.
+     - noise (tt): 13.6 e-.
+
+The lifted reset also closes cases of the earlier rounds. R2 and S1 (node
+below X) are covered by V1. R3 (bright neighbour): the read output moves
+0.25, 0.16 and 0.34 mV with pixel 3 at 1000 times the light (frame), under
+1 mV at every corner. R9 (eclipse) is in doc/runs/luxsweep.txt.

@@ -22,7 +22,7 @@
 //   OUTPUT        OUTPUT_CYCLES         10       0              valid rises
 //   SLEEP         SLEEP_CYCLES          1        0              valid, ecl, sel[r], en fall
 //   PARK          PARK_CYCLES           4
-//   RELEASE       RELEASE_CYCLES        6        0              rstn[r] falls
+//   RELEASE       RELEASE_CYCLES        10       0              rstn[r] falls
 //   HOLD          HOLD_CYCLES           2        0              rsts[r] falls
 //                                                1              hold[r] rises, lift falls
 //
@@ -32,8 +32,8 @@
 // and lift stay on through the release, so the node is left at the lift level
 // and never below the hold level.
 //
-// With the defaults a read takes 143 cycles. HOLD is followed by at least one
-// idle cycle, so a start held high repeats the read every 144 cycles.
+// With the defaults a read takes 147 cycles. HOLD is followed by at least one
+// idle cycle, so a start held high repeats the read every 148 cycles.
 
 module seq #(
     parameter int WAKE_CYCLES         = 30,
@@ -46,7 +46,7 @@ module seq #(
     parameter int OUTPUT_CYCLES       = 10,
     parameter int SLEEP_CYCLES        = 1,
     parameter int PARK_CYCLES         = 4,
-    parameter int RELEASE_CYCLES      = 6,
+    parameter int RELEASE_CYCLES      = 10,
     parameter int HOLD_CYCLES         = 2
 ) (
     input  logic       clk,

@@ -18,7 +18,7 @@ module seq_tb;
     localparam int OUTPUT_CYCLES       = 10;
     localparam int SLEEP_CYCLES        = 1;
     localparam int PARK_CYCLES         = 4;
-    localparam int RELEASE_CYCLES      = 6;
+    localparam int RELEASE_CYCLES      = 10;
     localparam int HOLD_CYCLES         = 2;
 
     localparam real PERIOD_NS  = 50.0;

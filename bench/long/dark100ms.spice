@@ -23,10 +23,10 @@ Vstart starts 0 PWL(0 0 0.50u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0
 + 58.0u 0 58.002u {vddl} 58.1u {vddl} 58.102u 0
 + 66.0u 0 66.002u {vddl} 66.1u {vddl} 66.102u 0)
 Rstart starts start 200
-Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 155)
-Vclk1 clk1 clk0 PULSE(0 {vddl} 49.7u 2n 2n 23n 50n 155)
-Vclk2 clk2 clk1 PULSE(0 {vddl} 57.7u 2n 2n 23n 50n 155)
-Vclk3 clks clk2 PULSE(0 {vddl} 65.7u 2n 2n 23n 50n 155)
+Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 160)
+Vclk1 clk1 clk0 PULSE(0 {vddl} 49.7u 2n 2n 23n 50n 160)
+Vclk2 clk2 clk1 PULSE(0 {vddl} 57.7u 2n 2n 23n 50n 160)
+Vclk3 clks clk2 PULSE(0 {vddl} 65.7u 2n 2n 23n 50n 160)
 Rclk clks clk 200
 Vrow0 row0s 0 PWL(0 0 57.0u 0 57.002u {vddl} 64.5u {vddl} 64.502u 0)
 Vrow1 row1s 0 PWL(0 0 64.5u 0 64.502u {vddl})

@@ -20,14 +20,14 @@ Vstart starts 0 PWL(0 0 0.5u 0 0.502u {vddl} 0.6u {vddl} 0.602u 0
 + 660.5u 0 660.502u {vddl} 660.6u {vddl} 660.602u 0
 + 770.5u 0 770.502u {vddl} 770.6u {vddl} 770.602u 0)
 Rstart starts start 200
-Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 155)
-Vclk1 clk1 clk0 PULSE(0 {vddl} 110.2u 2n 2n 23n 50n 155)
-Vclk2 clk2 clk1 PULSE(0 {vddl} 220.2u 2n 2n 23n 50n 155)
-Vclk3 clk3 clk2 PULSE(0 {vddl} 330.2u 2n 2n 23n 50n 155)
-Vclk4 clk4 clk3 PULSE(0 {vddl} 440.2u 2n 2n 23n 50n 155)
-Vclk5 clk5 clk4 PULSE(0 {vddl} 550.2u 2n 2n 23n 50n 155)
-Vclk6 clk6 clk5 PULSE(0 {vddl} 660.2u 2n 2n 23n 50n 155)
-Vclk7 clks clk6 PULSE(0 {vddl} 770.2u 2n 2n 23n 50n 155)
+Vclk0 clk0 0 PULSE(0 {vddl} 0.2u 2n 2n 23n 50n 160)
+Vclk1 clk1 clk0 PULSE(0 {vddl} 110.2u 2n 2n 23n 50n 160)
+Vclk2 clk2 clk1 PULSE(0 {vddl} 220.2u 2n 2n 23n 50n 160)
+Vclk3 clk3 clk2 PULSE(0 {vddl} 330.2u 2n 2n 23n 50n 160)
+Vclk4 clk4 clk3 PULSE(0 {vddl} 440.2u 2n 2n 23n 50n 160)
+Vclk5 clk5 clk4 PULSE(0 {vddl} 550.2u 2n 2n 23n 50n 160)
+Vclk6 clk6 clk5 PULSE(0 {vddl} 660.2u 2n 2n 23n 50n 160)
+Vclk7 clks clk6 PULSE(0 {vddl} 770.2u 2n 2n 23n 50n 160)
 Rclk clks clk 200
 Rrow0 0 row0 200
 Rrow1 0 row1 200
