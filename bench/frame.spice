@@ -10,7 +10,7 @@ frame: whole column with its sequencer, four photoconductors, three reads
 * hundreds of mV, so gmin is held at the specification's bound and abstol
 * below it
 .option gmin = 1e-15 abstol = 1e-15
-.param qe = 0.3 lux0 = 2000 lux1 = 1000 lux2 = 3000 lux3 = {1000 * lux0}
+.param qe = 0.3 lux0 = 2000 lux1 = 1000 lux2 = 1e6 lux3 = {1000 * lux0}
 .param dark0 = 0.8f
 * Reads start at t0, once the hold and clip references have settled from
 * power-up
@@ -18,6 +18,8 @@ frame: whole column with its sequencer, four photoconductors, three reads
 .csparam t0 = {t0}
 * Read pixel's exposures: 10 us before read 1, 20 us before reads 2 and 3.
 * Pixel 3 is lit 1000 times brighter than the read pixel before read 3 only.
+* Pixel 2 is lit only after the last read of row 0 and clips before its own
+* read, so its reset is a clipped neighbour's for pixel 0.
 .param t1on = {t0 + 8u} t1off = {t0 + 18u} t2on = {t0 + 26.5u} t2off = {t0 + 46.5u}
 + t3on = {t0 + 55u} t3off = {t0 + 75u}
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
@@ -51,7 +53,7 @@ Vlight0 light0 0 PWL(0 0 {t1on} 0 {t1on + 10n} 1 {t1off} 1 {t1off + 10n} 0
 + {t2on} 0 {t2on + 10n} 1 {t2off} 1 {t2off + 10n} 0
 + {t3on} 0 {t3on + 10n} 1 {t3off} 1 {t3off + 10n} 0)
 Elight1 light1 0 light0 0 1
-Elight2 light2 0 light0 0 1
+Vlight2 light2 0 PWL(0 0 {t0 + 83.4u} 0 {t0 + 83.41u} 1 {t0 + 91.9u} 1 {t0 + 91.91u} 0)
 Vlight3 light3 0 PWL(0 0 {t3on} 0 {t3on + 10n} 1 {t3off} 1 {t3off + 10n} 0)
 
 * Charge of each exposure in electrons, as node voltages for the control block

@@ -15,7 +15,10 @@ so each integration node PIX is reset to ground and rises with light. The
 reset is two NMOS in series. During integration their middle node X is held
 at VHOLD, about 0.12 V, by a minimum hold device, so the device facing the
 node (M1a) sees a negative gate-source voltage and the node leaks far less
-than through a single reset device.
+than through a single reset device. Each reset ends on a lift: the VRST line
+takes X and PIX to about 0.3 V, M1a is released there, and X then drops to
+VHOLD, so the node starts its integration about 0.15 V above X and M1a stays
+cut off in both directions.
 
 A PMOS follower with its body on its source drives the column line through a
 row select in its own n-well. Clamp-and-sample CDS on cap_cmim takes the
@@ -25,9 +28,14 @@ reads everything powers down except the hold and clip references, so the
 pixels keep integrating while the column sleeps. A SystemVerilog sequencer
 times each read at 20 MHz.
 
-Every figure in this datasheet is from the schematic, simulated with the
-kit's models, junction areas computed by the models and estimated wire loads
-(cparasitic). No block is drawn yet.
+The pixel tile and the CDS stage are drawn. Figures marked extracted come
+from simulations with both taken from their extracted layouts (capacitance
+only) and every other block schematic with estimated wire loads; figures
+marked schematic have no drawn block in them.
+
+.. image:: pixtile_layout.png
+
+.. image:: cds_layout.png
 
 2. Blocks
 =========
@@ -41,31 +49,35 @@ The column is built from the blocks below, each one SPICE subcircuit in ip/.
    * - Block
      - Contents
    * - pixel
-     - M1a (0.3/2 um, gate RSTN), M1b (gate RSTS, to VRST), M1c hold device
-       (X to VHOLD, gate HOLD), PMOS follower 0.6/0.5 um, PMOS select 2/0.4 um
-       in a well tied to COL, park device holding the follower source at
-       ground while deselected, clip diode to VCLIP, 2.5 fF electrode
+     - M1a (0.3/2 um, gate RSTN, one finger), M1b (gate RSTS, X to VRST), M1c
+       hold device (X to VHOLD, gate HOLD), PMOS follower 0.6/0.5 um, PMOS
+       select 2/0.4 um in a well tied to COL, park device holding the
+       follower source at ground while deselected, clip diode to VCLIP
    * - pixtile
-     - four pixels on one column line, 0.1 fF between side neighbours
+     - four pixels on one column line, drawn 40 x 40 um with a 12 um
+       TopMetal2 electrode a pixel and a grounded guard between electrodes
    * - colload
-     - 3 uA PMOS load (3/4 um), anti-eclipse PMOS gated to VECL while ECL
-       is high, 1.5 pF column line of a 256-row array
+     - 3 uA PMOS load (9/4 um) behind a 1 Mohm and 1 pF gate filter that is
+       bypassed for about 2 us after wake, anti-eclipse PMOS gated to VECL
+       while ECL is high, white clip on COL, 1.5 pF column line
    * - cds
-     - Cc of three 0.7 pF cap_cmim units from COL to X, clamp switch to
-       VCLAMP, sample switch X to Y, Cs of one unit with a bottom-plate
-       switch
+     - Cc of six and Cs of two 0.35 pF cap_cmim half units in common
+       centroid with a dummy row at each end, clamp switch to VCLAMP, sample
+       switch X to Y, bottom-plate switch; drawn 37.9 um wide
    * - ota
-     - two-stage Miller amplifier, PMOS input pair, power-down clamps on
-       every internal node
+     - two-stage Miller amplifier, PMOS input pair, filtered mirror bias,
+       power-down clamps on every internal node
    * - bias
      - constant-gm reference on rppd with start-up and enable, VBP and VBN,
-       VECL, and the VCLAMP follower
+       the filtered VCLAMP follower, and the VECL and VLIFT taps of one rhigh
+       divider from VCLAMP
    * - holdref
      - always on: PTAT VHOLD from a weak-inversion self-cascode, and VCLIP at
-       7/11 of VDD from a sink-only shunt regulator
+       7/11 of VDD from a flipped-follower shunt
    * - lvlsh, drivers
      - 1.2 V to VDD level shifters for every control line; RSTN falls on a
-       slew-limited stage
+       slew-limited stage; the VRST buffer, a 5T follower of VLIFT held on
+       2 pF, with a tail switched by LIFT and 3 pF on the line
    * - column
      - top level of the blocks above
    * - seq
@@ -77,7 +89,7 @@ The column is built from the blocks below, each one SPICE subcircuit in ip/.
 
 A read starts on the sequencer's start input with a row address. The table
 gives the phases in order with their default lengths in 50 ns cycles, all of
-them parameters of rtl/seq.sv. A read takes 141 cycles (7.05 us).
+them parameters of rtl/seq.sv. A read takes 147 cycles (7.35 us).
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +100,7 @@ them parameters of rtl/seq.sv. A read takes 141 cycles (7.05 us).
      - Cycles
    * - Wake
      - EN rises and the row's select falls together, CLAMP, SAMPLE and BOT
-       close
+       close; the VRST buffer's hold capacitor follows VLIFT
      - 30
    * - Settle
      - the load raises COL to the pixel's signal level with X clamped
@@ -97,13 +109,14 @@ them parameters of rtl/seq.sv. A read takes 141 cycles (7.05 us).
      - CLAMP opens, X holds the signal level
      - 1
    * - Flush
-     - HOLD falls, then RSTN, RSTS and ECL rise
+     - HOLD falls, then RSTN, RSTS and ECL rise, VRST at ground
      - 10
    * - Lift
-     - RSTS falls, then HOLD rises and X and PIX go to VHOLD
+     - LIFT rises: the hold capacitor holds VLIFT, and the VRST buffer takes
+       the line, X and PIX to it
      - 4
    * - Reset settle
-     - COL settles to the reset level with RSTN still high
+     - COL settles to the lifted reset level
      - 22
    * - Sample
      - BOT opens, SAMPLE opens one cycle later, BOT closes one cycle after
@@ -119,12 +132,17 @@ them parameters of rtl/seq.sv. A read takes 141 cycles (7.05 us).
      - the follower's source falls to ground while PIX is still tied to X
      - 4
    * - Release
-     - RSTN ramps down and M1a opens
-     - 6
+     - RSTN ramps down and M1a opens while M1b holds X at the lift level
+     - 10
+   * - Hold
+     - RSTS falls, then HOLD rises (X to VHOLD) and LIFT falls (VRST to
+       ground)
+     - 2
 
 M1a is released only after the row is deselected, so the follower's source
-step does not reach the floating node. The figure below shows three reads of
-pixel 0 from the frame bench at tt (make frame).
+step does not reach the floating node. The figure below shows the reads of
+pixel 0 and of pixels 1 and 2 from the frame bench at tt (make frame,
+extracted).
 
 .. image:: frame_read.png
 

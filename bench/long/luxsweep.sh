@@ -8,7 +8,7 @@ mkdir -p doc/runs
 record=doc/runs/luxsweep.txt
 corner=${CORNER:-tt}
 {
-    echo "Written by bench/long/luxsweep.sh (make lux-sweep): signoff sim bench/long/long.toml luxsweep, schematic, $corner, $(date -u +%F)"
+    echo "Written by bench/long/luxsweep.sh (make lux-sweep): signoff sim bench/long/long.toml luxsweep, pixtile and cds extracted, $corner, $(date -u +%F)"
     signoff sim bench/long/long.toml luxsweep --corner "$corner" --samples 0 2>&1 \
         | grep -E "^luxsweep|rror" || echo "luxsweep $corner: no figures"
     grep -E "^(out[0-9]|rises|swing_v|hold_mv) = " \
