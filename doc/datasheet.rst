@@ -149,185 +149,248 @@ extracted).
 4. Electrical characteristics
 =============================
 
-The table lists the specification's rows with their worst figure over the
-corners and mismatch samples that each row names, from `signoff run
-signoff/column.toml` in the CI run of commit 5144925. Every figure is
-schematic. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot
-(ff, 3.6 V, 70 C). Mismatch runs use ten fixed seeds.
+The table lists the specification's rows and the column's own two with their
+worst figure over the corners and mismatch samples that each row names, from
+`signoff run signoff/column.toml` in the CI run of commit 8090c8d. The last
+column says what was simulated: extracted means the pixel tile and the CDS
+stage from their layouts and every other block schematic; schematic means a
+bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
+3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Mismatch runs use ten fixed seeds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 14 12 24
+   :widths: 30 14 12 9 23 12
 
    * - Parameter
      - Limit
      - Worst
      - Unit
      - Where (range)
+     - From
    * - Leakage ratio, plain over stacked reset, node at 1.0 V, 70 C
      - at least 5
      - 9.45
      - x
-     - ss_cold, 3.0 V (9.45 to 46.2)
+     - ss_cold, 3.0 V (9.45 to 46.3)
+     - extracted
    * - Conversion gain at the output, one pixel lit
      - at least 12
-     - 23.7
+     - 21.8
      - uV/e-
-     - ss_cold (23.7 to 26.9)
+     - ff_hot (21.8 to 22.6)
+     - extracted
    * - Conversion gain, mismatch
      - at least 12
-     - 24.8
+     - 21.9
      - uV/e-
-     - tt (24.8 to 25.6)
+     - tt (21.9 to 22.1)
+     - extracted
    * - Linear range within 1% of best fit
      - at least 0.8
-     - 1.09
+     - 0.979
      - V
      - ss_cold
+     - extracted
    * - Linear range, mismatch
      - at least 0.8
-     - 0.966
+     - 0.975
      - V
-     - ss_cold (0.966 to 1.10)
+     - ss_cold (0.975 to 0.982)
+     - extracted
    * - Buffer settled within 1 mV after enable
      - at most 1.5
-     - 1.34
+     - 0.896
      - us
      - ss_cold
+     - extracted
    * - Read noise, estimate, without reset kT/C
      - at most 15
-     - 13.7
+     - 13.6
      - e-
      - tt
-   * - Active supply current
+     - extracted
+   * - Active supply current, VRST buffer on
      - at most 150
-     - 91.2
+     - 124
      - uA
      - tt
+     - extracted
    * - Power-down supply current (stretch)
      - at most 50
-     - 25.2
+     - 25.4
      - nA
      - tt
+     - extracted
    * - Dark drift over 100 ms at 70 C, from the model (stretch)
      - at most 20
      - not measured
      - mV
      - model not built
+     - model
    * - Whole column with sequencer, signal per electron
      - 12 to 107
-     - 24.2
+     - 21.1
      - uV/e-
-     - ss_cold (24.2 to 27.0)
+     - ff_hot (21.1 to 21.4)
+     - extracted
    * - Buffer phase margin into 2 pF
      - at least 60
-     - 70.9
+     - 71.3
      - deg
-     - ff_hot (70.9 to 72.5)
+     - ff_hot (71.3 to 73.3)
+     - schematic
    * - Reference start-up, 1 us after enable and after a slow ramp
      - at least 0.95
      - 0.979
      - x
      - ss_cold (0.979 to 0.990)
+     - schematic
    * - Model conversion gain against transistors
      - at most 3
      - not measured
      - %
      - model not built
+     - model
    * - Sequencer testbench failures
      - 0
      - 0
      - count
      - Icarus
+     - logic
    * - Sequencer routing violations
      - 0
      - 0
      - count
      - stock flow
+     - logic
    * - Sequencer setup and hold slack, 5% derate
      - at least 0
-     - 38.7 and 0.154
+     - 38.7 and 0.168
      - ns
      - slow and fast corners
+     - logic
+   * - Lowest node level above X after the neighbours' resets, one clipped (own row)
+     - at least 30
+     - 153
+     - mV
+     - ff_hot (153 to 178)
+     - extracted
+   * - Least slope of COL over the node's window (own row)
+     - at least 0.9
+     - 0.937
+     - V/V
+     - ff_hot (0.937 to 0.944)
+     - schematic
 
-The design-review runs give the further figures below.
+The benches print the further figures below, in the same CI run, every one
+extracted.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (frame, cg and noise benches, same CI run)
+   * - Figure (bench)
      - tt
      - ss_cold
      - ff_hot
      - Unit
-   * - Node capacitance, integrating (cg)
-     - 5.18
-     - 5.43
-     - 4.92
+   * - Node capacitance, integrating, with the film (cg)
+     - 6.08
+     - 6.07
+     - 6.07
      - fF
    * - Pixel to output gain, follower and CDS (cg)
-     - 0.821
-     - 0.805
-     - 0.826
+     - 0.835
+     - 0.856
+     - 0.825
      - V/V
    * - Dark output level (frame)
-     - 1.495
-     - 1.509
-     - 1.489
+     - 1.488
+     - 1.505
+     - 1.479
      - V
    * - VOUT minus Y before BOT opened (frame)
-     - -1.24
-     - -0.91
-     - -1.64
+     - -1.23
+     - -0.32
+     - -1.93
      - mV
-   * - Release level, PIX minus X (frame)
-     - -23.5
-     - -21.5
-     - -25.7
+   * - Lift level above VHOLD (frame)
+     - 180.4
+     - 192.4
+     - 166.2
      - mV
-   * - Lowest PIX minus X in sleep, after rows 1 and 2 are read (frame)
-     - -83.7
-     - -80.5
-     - -85.3
+   * - VRST against the lift level, reset sample and release (frame)
+     - 4.4, 6.3
+     - -0.3, 5.9
+     - 5.9, 6.5
+     - mV
+   * - Release step from the lift level (frame)
+     - 38.4
+     - 37.9
+     - 16.1
+     - mV
+   * - Release level above X (frame)
+     - 169.7
+     - 170.8
+     - 156.6
+     - mV
+   * - Lowest level above X after rows 1 and 2 are read (frame)
+     - 167.7
+     - 178.0
+     - 153.3
      - mV
    * - Drift over 1 ms of sleep (frame)
-     - 1.27
-     - 1.04
-     - 4.54
+     - -1.95
+     - -2.06
+     - -2.34
      - mV
-   * - PIX of a load pixel at 1000 times the light (frame)
-     - 2.90
-     - 2.79
-     - 3.02
+   * - Clipped neighbour's own read (frame)
+     - 0.311
+     - 0.393
+     - 0.397
      - V
-   * - Read output moved by that load pixel (frame)
-     - 0.25
-     - 1.06
-     - 0.90
+   * - Read output moved by a load pixel at 1000 times the light (frame)
+     - 0.03
+     - 0.85
+     - 0.71
      - mV
    * - Load pixels' disturbance during a read (frame)
-     - 5.71
-     - 5.32
-     - 5.01
+     - 0.95
+     - 1.63
+     - 1.20
      - mV
+   * - X's parasitic beside Cc (cdscap)
+     - 22.6
+     - 22.8
+     - 22.4
+     - fF
+   * - Node capacitance without the film, pixels 0 to 3 (tilecap)
+     - 4.74 to 4.77
+     - 4.74 to 4.76
+     - 4.75 to 4.78
+     - fF
 
-The noise estimate at tt splits as follows: follower and load 281 uV, clamp
-kT/C on 2.79 pF 39 uV, hold kT/C on 707 fF 77 uV and buffer 175 uV, 342 uV in
-all at the output, referred to the selected node (4.74 fF with the film) at
-25.0 uV/e-. The leak bench's stacked current swept from 20 mV below VHOLD to
-1.4 V peaks at 3.7 fA (ff_hot). The linrange bench's column sweep at ss_cold
-gives a least dCOL/dPIX of 0.94 over the window and 1.2 nA into the
-deselected wells, which is the displacement current of their well
-capacitance on the ramp.
+The noise estimate at tt splits as follows at the output, in uV rms:
+follower 71, load 91, VBP line 40, rest of the column 39, clamp level 164,
+clamp kT/C 38, hold kT/C 75, buffer 137, VBN line 5, rest of the output 17,
+held lift level 56 and VRST buffer 88, 284 in all, referred to the selected
+node at 20.8 uV/e-. The electrodes couple 0.022 to 0.034 fF a side pair and
+none diagonally (make coupling, own extraction with a 20 um halo, since the
+sign-off's 8 um halo sees none). The leak bench's plain device takes the
+extracted M1a's node-side diffusion, 0.102 um2 and 1.28 um.
 
-The long runs are recorded in doc/runs (make dark100ms, make lux-sweep).
+The long runs are recorded in doc/runs. In the 100 ms dark run at 70 C
+(make dark100ms) the node's own drift is -26.6 mV at ff_hot and -9.6 mV at
+ss_cold, and the film's 0.8 fA adds 12.6 and 12.8 mV. The lux sweep (make
+lux-sweep, tt) holds full scale at 0.311 V from 1e4 lux on and rises 5.6 mV
+at 1e6 lux. The crossings of the ranges (make crossings) are in
+doc/runs/crossings.txt.
 
 5. Open items
 =============
 
-The items below are not met or not built yet. The same list is printed by
-CI from signoff/pending.
+The items below are not met or not built yet. The same list, with its
+figures, is printed by CI from signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -339,16 +402,17 @@ CI from signoff/pending.
      - not built; the model_cg row and the dark-drift stretch row wait on it
    * - Photon-transfer code
      - only the linear-range fit is built
-   * - Layout of pixtile and cds
-     - not drawn; every figure is schematic
    * - Planted faults
-     - none yet (two circuit, one layout, one logic)
-   * - Node below X after release (S1)
-     - open: the release lands 19 to 26 mV below X, and neighbours' resets
-       take the node 80 to 85 mV below X
-   * - Bright neighbour (R3)
-     - open at ss_cold: 1.06 mV against 1 mV
+     - the hold reference fault and the two layout faults are built; the
+       model's fault, a second circuit fault and the logic fault are not
+   * - Lift spread
+     - the lift above VHOLD spans 166 to 192 mV over the corners against
+       180 mV within 10 mV
+   * - Node budget
+     - electrode and wiring 3.85 fF a pixel against the plan's 2.5 fF
+   * - Electrode coupling in sign-off
+     - the sign-off's extraction cannot see it; an own extraction stands in
    * - Eclipse at 1e6 lux (R9)
-     - the output holds full scale but rises 5.8 mV from 1e5 to 1e6 lux
-   * - Leak bench operating points
-     - some converge only through ngspice's transient fallback
+     - full scale holds but rises 5.6 mV from 1e5 to 1e6 lux
+   * - Crossings
+     - misses at fs, 0 C, 3.0 V are listed in signoff/pending

@@ -168,10 +168,10 @@ corner as given below.
 
 The first cut was read as a whole, netlists, benches, a frame waveform and the
 long runs, and the lifted reset that answers it was then read on its own.
-Results below are from `signoff sim` of the named bench on the design as
-built, with the pixel tile and the CDS stage simulated from their extracted
-layouts and every other block schematic, at the three corners unless one is
-named. Figures marked CI come from the CI run named in the datasheet.
+Results below are from `signoff run` in the CI run of commit 8090c8d, or from
+the long run that is named, with the pixel tile and the CDS stage simulated
+from their extracted layouts and every other block schematic. Three figures
+are given in the order tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -190,11 +190,12 @@ named. Figures marked CI come from the CI run named in the datasheet.
      - The reset ends on a lift: flush at ground, VRST to the lift level,
        reset sample, deselect, release M1a while M1b drives X, then X to
        VHOLD and VRST back to ground (Lift and Hold phases).
-     - frame: release 152.7, 139.3 and 151.2 mV above X (tt, ss_cold,
-       ff_hot); lowest level after rows 1 and 2 are read, pixel 2 clipped
-       at 1.97 to 1.99 V before its read, 149.5, 136.4 and 147.9 mV. The
-       column's own row node_above_x holds it at 30 mV or more. make
-       dark100ms: doc/runs/dark100ms.txt.
+     - frame: release 169.7, 170.8 and 156.6 mV above X; lowest level after
+       rows 1 and 2 are read, pixel 2 clipped at 2.60 to 2.84 V before its
+       reset, 167.7, 178.0 and 153.3 mV. The column's own row node_above_x
+       holds it at 30 mV or more. make dark100ms (doc/runs/dark100ms.txt,
+       ff_hot and ss_cold): the node stays 141 mV or more above X through
+       100 ms with the film's dark current, 128 mV or more without it.
    * - V2
      - The leak ratio at ss is set by M1a's node-side junction, so a drawn
        diffusion larger than the model's default would halve it, and a plain
@@ -204,8 +205,8 @@ named. Figures marked CI come from the CI run named in the datasheet.
        the leak bench's plain device takes the extracted area and perimeter,
        and a post step voids the run if they differ by 1%.
      - leak on the extracted tile (signoff/pixtile.toml): 0.102 um2 and
-       1.28 um on both devices; ratio 9.44 to 9.53 at ss_cold, 21.4 to 21.8
-       at tt and 44.7 to 46.4 at ff_hot, at 70 C and 3.0 and 3.6 V.
+       1.28 um on both devices; ratio 21.4 to 21.8, 9.45 to 9.51 and 44.5 to
+       46.3, at 70 C and 3.0 and 3.6 V.
    * - V3
      - Read noise had 9% margin, most of it spent by the load's bias line.
      - serious
@@ -226,9 +227,11 @@ named. Figures marked CI come from the CI run named in the datasheet.
      - minor
      - A white clip on COL: two wide PMOS in series, gated by VCLAMP, stop
        the signal level near VCLAMP + 1.35 V.
-     - frame: the clipped pixel's own read ends at 0.309, 0.380 and 0.397 V
-       (tt, ss_cold, ff_hot). colsweep: slope of COL over the window 0.94
-       or more. make lux-sweep: doc/runs/luxsweep.txt.
+     - frame: the clipped pixel's own read ends at 0.311, 0.393 and 0.397 V.
+       colsweep: slope of COL over the window 0.937 or more. make lux-sweep
+       (tt): full scale 0.311 V from 1e4 lux on, rising 5.6 mV at 1e6 lux
+       (listed as r9-eclipse-1e6). At fs, 0 C and 3.0 V the read ends at
+       0.263 V (listed).
    * - T1
      - An always-on follower of about 10 nA leaves VRST 43 mV short at the
        reset sample; a fast always-on one breaks the power-down budget.
@@ -236,25 +239,26 @@ named. Figures marked CI come from the CI run named in the datasheet.
      - A 5T buffer on the VRST line whose 2 uA tail is switched by LIFT; the
        line has 3 pF. It follows a lift level held on 2 pF from Lift to
        Hold.
-     - frame: VRST against the held level 3.4, 0.6 and 4.3 mV at the reset
-       sample and 4.6, 4.7 and 4.3 mV at release, the buffer's offset, the
-       same on every read. supply: power-down current with the buffer off.
+     - frame: VRST against the held level 4.4, -0.3 and 5.9 mV at the reset
+       sample and 6.3, 5.9 and 6.5 mV at release, the buffer's offset and
+       settling, the same on every read. supply (tt): 124 uA active with the
+       buffer on, 25.4 nA asleep with it off.
    * - T2
      - A 110 mV lift less the release step, the line dip and a neighbour's
        step leaves the node at or below X.
      - serious
      - Lift of about 0.18 V above VHOLD; electrode coupling held by the
        layout.
-     - frame: lift above VHOLD 164, 152 and 162 mV, release step 15.9, 17.2
-       and 15.5 mV. Electrode coupling 0.022 to 0.034 fF a side pair (make
-       coupling, own extraction with a 20 um halo). The spread of the lift
-       is listed (lift-spread).
+     - frame: lift above VHOLD 180.4, 192.4 and 166.2 mV, release step
+       38.4, 37.9 and 16.1 mV. Electrode coupling 0.022 to 0.034 fF a side
+       pair (make coupling, own extraction with a 20 um halo). The spread
+       of the lift is listed (lift-spread).
    * - T3
      - A lift large enough for clipped neighbours costs the worst mismatch
        sample its linear range.
      - serious
      - Load three times wider; linrange steps in half units near the top.
-     - linrange (ss_cold): 1.019 V, and 0.979 V the least of ten mismatch
+     - linrange (ss_cold): 0.979 V, and 0.975 V the least of ten mismatch
        samples.
    * - T4
      - The VRST line's noise is sampled twice, at the release and at the
@@ -270,7 +274,7 @@ named. Figures marked CI come from the CI run named in the datasheet.
      - Two units wide: half units in rows S C / C C / C C / C S with a dummy
        row at each end.
      - signoff/cds.toml: cds_width 37.94 um, DRC clean, LVS matched;
-       cds_gain 0.737 to 0.739.
+       cds_gain 0.737 to 0.739; X's parasitic beside Cc 22.4 to 22.8 fF.
    * - N1
      - The level X keeps from VCLAMP when CLAMP opens was never counted: on
        the first cut it was 1.23 mV rms at the output, 53 e- in all.
@@ -289,5 +293,6 @@ named. Figures marked CI come from the CI run named in the datasheet.
 
 The lifted reset also closes cases of the earlier rounds. R2 and S1 (node
 below X) are covered by V1. R3 (bright neighbour): the read output moves
-0.25, 0.16 and 0.34 mV with pixel 3 at 1000 times the light (frame), under
-1 mV at every corner. R9 (eclipse) is in doc/runs/luxsweep.txt.
+0.03, 0.85 and 0.71 mV with pixel 3 at 1000 times the light (frame), under
+1 mV at the three corners; at fs, 0 C and 3.0 V it moves 2.37 mV (listed).
+R9 (eclipse) is under V5.
