@@ -231,7 +231,7 @@ are given in the order tt, ss_cold and ff_hot.
        colsweep: slope of COL over the window 0.937 or more. make lux-sweep
        (tt): full scale 0.311 V from 1e4 lux on, rising 5.6 mV at 1e6 lux
        (listed as r9-eclipse-1e6). At fs, 0 C and 3.0 V the read ends at
-       0.263 V (listed).
+       0.262 V (listed).
    * - T1
      - An always-on follower of about 10 nA leaves VRST 43 mV short at the
        reset sample; a fast always-on one breaks the power-down budget.

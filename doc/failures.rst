@@ -385,6 +385,25 @@ those reads 8 us apart. The sequencer testbench's held-start test lost its
 third read for the same two cycles; it now starts once the previous read
 has ended.
 
+6.11 Release too short at ff, 70 C and 3.0 V
+-------------------------------------------
+
+At the crossing of ff, 70 C and 3.0 V a load pixel at 1000 times the light
+appeared to move the read output by 14.5 mV (frame). The first two reads
+released their node 18 mV lower than the later ones: RSTN's slew-limited ramp
+was still at 0.44 V when VRST fell in the Hold phase, and with M1a's low
+threshold there the node followed part of X's fall. Release now lasts 10
+cycles instead of 6, and the same corner moves the read by 0.12 mV.
+
+6.12 Frame bench's neighbour checks
+-----------------------------------
+
+The load pixels' disturbance was taken 50 ns before HOLD0 rose again, so at
+ss_cold it caught HOLD0's fall coupled into pixel 1's node (16 mV) without its
+rise; it is now taken once the read has ended (1.6 mV). Pixel 2, lit with
+pixel 0 at 3000 lux, stayed below VCLIP at tt and ff_hot, so its reset was not
+a clipped neighbour's; it is now lit at 1e6 lux only after row 0's last read.
+
 7. Read noise
 =============
 

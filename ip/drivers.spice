@@ -82,6 +82,7 @@ XMVRSTTAIL  VRST_TAIL     LIFTB       VDD           VDD        sg13_hv_pmos  w=0
 * PMOS pair for inputs near 0.3 V; in weak inversion for gm and matching
 XMVRSTINP   VRST_MIRROR   VLIFT_HELD  VRST_TAIL     VRST_TAIL  sg13_hv_pmos  w=4u    l=1u
 XMVRSTINN   VRST          VRST        VRST_TAIL     VRST_TAIL  sg13_hv_pmos  w=4u    l=1u
+* NMOS mirror long for matching; the line's 0.3 V leaves it in saturation
 XMVRSTM1    VRST_MIRROR   VRST_MIRROR VSS           VSS        sg13_hv_nmos  w=2u    l=2u
 XMVRSTM2    VRST          VRST_MIRROR VSS           VSS        sg13_hv_nmos  w=2u    l=2u
 * Takes the line back to ground within a cycle at Hold
