@@ -68,6 +68,24 @@ module seq_tb;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
+    // ---- column model -------------------------------------------------------
+
+    real vout;
+
+    column_model model (
+        .en     (en),
+        .clamp  (clamp),
+        .sample (sample),
+        .bot    (bot),
+        .ecl    (ecl),
+        .lift   (lift),
+        .sel    (sel),
+        .rstn   (rstn),
+        .rsts   (rsts),
+        .hold   (hold),
+        .vout   (vout)
+    );
+
     // ---- reference ----------------------------------------------------------
 
     // The reference counts edges from the start it takes and knows nothing of
@@ -78,15 +96,26 @@ module seq_tb;
     logic [1:0] read_row = 2'd0;
     int         reads_taken = 0;
 
+    // Charge given to each pixel since its last complete read, in electrons.
+    // A read interrupted by reset leaves its pixel's start level unknown
+    // until the next complete read releases it again.
+    real        given [4] = '{0.0, 0.0, 0.0, 0.0};
+    bit         released [4] = '{1'b0, 1'b0, 1'b0, 1'b0};
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            if (busy) released[read_row] = 1'b0;
             busy  = 1'b0;
             cycle = 0;
             armed = 0;
         end else begin
             if (busy) begin
                 cycle = cycle + 1;
-                if (cycle == AT_IDLE) busy = 1'b0;
+                if (cycle == AT_IDLE) begin
+                    busy                = 1'b0;
+                    released[read_row]  = 1'b1;
+                    given[read_row]     = 0.0;
+                end
             end else if (armed >= ARM_EDGES && start) begin
                 busy        = 1'b1;
                 cycle       = 0;
@@ -170,6 +199,87 @@ module seq_tb;
     // cycle settled.
     always @(negedge clk) check_lines();
 
+    // ---- read output against the charge given -----------------------------------
+
+    // VOUT falls by the model's own gain for each electron, from the level of
+    // the same pixel read dark. The tolerance covers the node's own and the
+    // film's dark charge between reads, well under one electron here, and the
+    // model's rounding.
+    localparam real ELECTRON       = 1.602176634e-19;
+    localparam real TOLERANCE_V    = 0.5e-3;
+    localparam real TOLERANCE_GAIN = 0.01;
+
+    real dark_out [4];
+    bit  dark_known [4] = '{1'b0, 1'b0, 1'b0, 1'b0};
+    int  reads_checked = 0;
+
+    task automatic check_output();
+        real expected_v, tolerance;
+        int  r;
+
+        r = read_row;
+        if (!released[r]) return;
+
+        if (given[r] == 0.0) begin
+            if (!dark_known[r]) begin
+                dark_out[r]   = vout;
+                dark_known[r] = 1'b1;
+                return;
+            end
+            expected_v = dark_out[r];
+        end else if (dark_known[r]) begin
+            expected_v = dark_out[r] - model.gain_v_per_e() * given[r];
+        end else begin
+            return;
+        end
+
+        tolerance = TOLERANCE_V + TOLERANCE_GAIN * (dark_out[r] - expected_v);
+        reads_checked = reads_checked + 1;
+        if (!(vout >= expected_v - tolerance && vout <= expected_v + tolerance))
+            fail($sformatf("row %0d: VOUT %.4f V for %0.0f e-, %.4f V expected within %.4f V",
+                           r, vout, given[r], expected_v, tolerance));
+    endtask
+
+    always @(negedge clk)
+        if (rst_n && busy && cycle == AT_SLEEP - 1) check_output();
+
+    // Light for 10 us while the sequencer is idle, so every electron lands in
+    // the integration between two complete reads
+    localparam real LIGHT_NS = 10000.0;
+
+    task automatic expose(input int r, input real electrons);
+        if (busy) fail("exposure asked while a read runs");
+        model.set_light(r, electrons * ELECTRON / (LIGHT_NS * 1e-9));
+        #(LIGHT_NS);
+        model.set_light(r, 0.0);
+        given[r] = given[r] + electrons;
+    endtask
+
+    // ---- rules of operation ---------------------------------------------------
+
+    // M1a is released only once its row is deselected and with the lift on;
+    // the lift ends only after both resets of the row are off. An
+    // asynchronous reset drops every line at once and is judged by the line
+    // table alone.
+    for (genvar i = 0; i < 4; i++) begin : rules
+        always @(negedge rstn[i])
+            if (rst_n === 1'b1 && (sel[i] !== 1'b0 || en !== 1'b0 || lift !== 1'b1))
+                fail($sformatf("row %0d: node-side reset released with sel %b en %b lift %b",
+                               i, sel[i], en, lift));
+
+        always @(negedge rsts[i])
+            if (rst_n === 1'b1 && (lift !== 1'b1 || rstn[i] !== 1'b0))
+                fail($sformatf("row %0d: ground-side reset released with lift %b rstn %b",
+                               i, lift, rstn[i]));
+    end
+
+    always @(negedge lift)
+        if (rst_n === 1'b1 && (rsts !== 4'b0000 || rstn !== 4'b0000))
+            fail($sformatf("lift fell with rsts %b rstn %b", rsts, rstn));
+
+    always @(posedge valid)
+        if (bot !== 1'b1) fail("valid rose with bot open");
+
     // ---- stimulus -----------------------------------------------------------
 
     task automatic cycles(input int n);
@@ -212,8 +322,18 @@ module seq_tb;
         rst_n = 1'b1;
         cycles(4);
 
-        // one read of each row
+        // one read of each row releases it, a dark read gives its dark level
         for (int r = 0; r < 4; r++) read_and_wait(2'(r));
+        for (int r = 0; r < 4; r++) read_and_wait(2'(r));
+
+        // reads of known charge, each row its own, and one read dark again
+        for (int round = 0; round < 3; round++) begin
+            for (int r = 0; r < 4; r++) expose(r, 2500.0 * (round + 1) * (r + 1));
+            for (int r = 0; r < 4; r++) read_and_wait(2'(r));
+        end
+        expose(2, 15000.0);
+        read_and_wait(2'd2);
+        read_and_wait(2'd2);
 
         // start while busy: at wake, at flush, at the sample edge and in sleep
         pulse_start(2'd1);
@@ -267,12 +387,17 @@ module seq_tb;
         start = 1'b0;
         cycles(AT_IDLE + 4);
 
-        // a clean read after the reset tests
+        // clean reads after the reset tests: row 1 is released again, row 2,
+        // released by the read that waited for the synchroniser, is checked
         read_and_wait(2'd1);
+        read_and_wait(2'd2);
 
-        if (reads_taken != 14)
-            fail($sformatf("%0d reads taken, 14 expected", reads_taken));
+        if (reads_taken != 33)
+            fail($sformatf("%0d reads taken, 33 expected", reads_taken));
+        if (reads_checked != 20)
+            fail($sformatf("%0d reads checked against their charge, 20 expected", reads_checked));
 
+        $display("reads_checked = %0d", reads_checked);
         $display("failures = %0d", failures);
         $finish;
     end
