@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all pydeps rtl layout layout-png coupling frame test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
+.PHONY: all pydeps rtl layout layout-png coupling frame curves test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
 
 include rtl/rtl.mk
 
@@ -51,6 +51,16 @@ frame: pydeps rtl layout
 	signoff sim $(CONFIG) frame --corner $(CORNER)
 	$(PYTHON) bench/plot_frame.py build/signoff/column.sim.frame/spec/frame/$(CORNER) \
 	    doc/frame_read.png "signoff sim frame, $(CORNER), pixtile and cds extracted"
+
+# Typical curves for the datasheet: the linear range at the corner that the
+# specification holds it at, and the read noise split at typical
+curves: pydeps rtl layout
+	signoff sim $(CONFIG) linrange --corner ss_cold --samples 0
+	$(PYTHON) bench/plot_linearity.py build/signoff/column.sim.linrange/spec/linrange/ss_cold \
+	    doc/linearity.png "signoff sim linrange, ss_cold, pixtile and cds extracted"
+	signoff sim $(CONFIG) noise --corner tt --samples 0
+	$(PYTHON) bench/plot_noise.py build/signoff/column.sim.noise/spec/noise/tt \
+	    doc/noise_contributors.png "signoff sim noise, tt, pixtile and cds extracted"
 
 # ---- tests -------------------------------------------------------------------
 unit:
