@@ -100,7 +100,7 @@ pydeps`, which `make frame` and `make test` run first.
 | bench/ | ngspice decks, one a figure group; bench/long/ holds the long runs |
 | rtl/ | sequencer, its d_cosim wrapper and its testbench |
 | flow/ | the sequencer through the stock OpenROAD flow |
-| ptc/ | linear-range and read-noise measurements |
+| ptc/ | linear-range, read-noise and photon-transfer measurements (`python3 -m ptc.measure FRAMES`) |
 | signoff/ | sign-off configurations, the locked limits and the open list |
 | tests/ | unit tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design failures and recorded runs |
