@@ -25,6 +25,14 @@ build/rtl/seq_cosim.vvp: rtl/seq_cosim.v rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/seq_cosim.v rtl/seq.sv
 
+# ---- real-number model: the photon-transfer sweep ------------------------------
+# bench/model.sh compiles its own copies in its run folder
+model: build/model/ptc_run.vvp
+
+build/model/ptc_run.vvp: model/column.sv model/ptc_run.sv rtl/seq.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ model/column.sv model/ptc_run.sv rtl/seq.sv
+
 # ---- drawn core: pixel tile and CDS stage -----------------------------------
 # Each script draws its cell with the kit's device generators and writes
 # build/layout/CELL.gds; Magic runs in that folder.
@@ -63,7 +71,7 @@ curves: pydeps rtl layout
 	    doc/noise_contributors.png "signoff sim noise, tt, pixtile and cds extracted"
 
 # ---- tests -------------------------------------------------------------------
-unit:
+unit: pydeps
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 seq-bench:
@@ -91,6 +99,14 @@ lux-sweep: rtl layout
 
 crossings: rtl layout
 	bash bench/long/crossings.sh
+
+# Photon transfer of the model at tt, doc/runs/ptc.txt and doc/ptc.png
+ptc: pydeps rtl layout model
+	bash bench/long/ptc.sh
+
+# The hold-follower fault's effect on the model's dark drift, at ff_hot
+model-fault: rtl layout
+	bash bench/long/model_fault.sh
 
 clean:
 	rm -rf build
