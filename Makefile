@@ -104,6 +104,10 @@ crossings: rtl layout
 ptc: pydeps rtl layout model
 	bash bench/long/ptc.sh
 
+# Dark-limited integration time against temperature and the 70 C drift curve
+inttime: pydeps rtl layout
+	bash bench/long/inttime.sh
+
 # The hold-follower fault's effect on the model's dark drift, at ff_hot
 model-fault: rtl layout
 	bash bench/long/model_fault.sh

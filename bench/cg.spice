@@ -9,21 +9,26 @@ cg: conversion gain of one lit pixel through the whole column
 * samples of a sequential read, so they load the node as fixed capacitance
 .param qe = 0.3 lux0 = 2000 lux1 = 0 lux2 = 0 lux3 = 0
 .param dark0 = 0.8f
-* Reads start at t0, once the hold and clip references have settled from
-* power-up
-.param t0 = 20u
+* Reads start at tr, once the hold and clip references have settled from
+* power-up. The first read after power-up releases its node about 4 mV lower
+* at ss_cold than the read after it, which moved this bench's gain by 3%, so
+* it only primes the node and both exposures start from later releases.
+.param tr = 20u
+.param t0 = {tr + 8.5u}
 .csparam t0 = {t0}
 .param t1on = {t0 + 8u} t1off = {t0 + 13u} t2on = {t0 + 21.5u} t2off = {t0 + 31.5u}
 .param perlux = {1.602e-19 * 4.09e15 * 400e-12}
 .param iphoto = {lux0 * qe * perlux}
 
 * ---- start, row and light ----------------------------------------------------
-Vstart starts 0 PWL(0 0 {t0 + 0.50u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0
+Vstart starts 0 PWL(0 0 {tr + 0.50u} 0 {tr + 0.502u} {vddl} {tr + 0.6u} {vddl} {tr + 0.602u} 0
++ {t0 + 0.50u} 0 {t0 + 0.502u} {vddl} {t0 + 0.6u} {vddl} {t0 + 0.602u} 0
 + {t0 + 14.0u} 0 {t0 + 14.002u} {vddl} {t0 + 14.1u} {vddl} {t0 + 14.102u} 0
 + {t0 + 32.5u} 0 {t0 + 32.502u} {vddl} {t0 + 32.6u} {vddl} {t0 + 32.602u} 0)
 Rstart starts start 200
 * One clock burst of 160 cycles a read
-Vclk0 clk0 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 160)
+Vclkp clkp 0 PULSE(0 {vddl} {tr + 0.2u} 2n 2n 23n 50n 160)
+Vclk0 clk0 clkp PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 160)
 Vclk1 clk1 clk0 PULSE(0 {vddl} {t0 + 13.7u} 2n 2n 23n 50n 160)
 Vclk2 clks clk1 PULSE(0 {vddl} {t0 + 32.2u} 2n 2n 23n 50n 160)
 Rclk clks clk 200
@@ -46,11 +51,11 @@ Rqi ip 0 1meg
 
 .control
 save v(vout) v(valid) v(pix0) v(n1) v(n2) v(ip)
-tran 5n 60u 0 50n uic
+tran 5n 68.5u 0 50n uic
 
 * ---- VOUT late in the Output phase of each read ------------------------------
-meas tran tv2 when v(valid) = 0.6 rise = 2
-meas tran tv3 when v(valid) = 0.6 rise = 3
+meas tran tv2 when v(valid) = 0.6 rise = 3
+meas tran tv3 when v(valid) = 0.6 rise = 4
 let ts2 = tv2 + 400n
 let ts3 = tv3 + 400n
 meas tran vout1 find v(vout) at = $&ts2

@@ -465,3 +465,35 @@ cell, and 0.35 and 0.4 um still fail M1.d, so the sample switch's NMOS is
 Vmim against 1.117 um, so the dummy rows are tied beyond the array. TopMetal1
 bridges that overlapped a plate by 0.5 um left width errors (TM1.a) and now
 span the whole gap.
+
+9. Model
+========
+
+9.1 Node-current table cut by ngspice's notes
+---------------------------------------------
+
+The model bench echoes the node-current table one operating point a row. At
+ss_cold, 0 C, ngspice wrote its dynamic gmin stepping notes to stderr in the
+middle of two echoed rows, and with both streams in one log two of the 72
+rows could not be read, so the bench stopped. Each simulation now writes
+stdout and stderr to separate files, and both are searched for errors.
+
+9.2 Dark drift at ff_hot
+------------------------
+
+The model's own drift of the released node over 100 ms at 70 C is 23.3 mV at
+ff_hot against the stretch limit of 20 mV (13.1 mV at tt, 9.7 mV at ss_cold,
+signoff sim model). On the 6.06 fF integrating node that is a mean node
+current of 1.4 fA, where the plan's budget allows about 1 fA. The transistor
+run of 100 ms (make dark100ms) found 26.6 mV at ff_hot, from the lowest
+sleep level rather than the release level. The row is a stretch row and is
+listed as open; no reduction has been tried yet.
+
+9.3 Photon-transfer sweep run time
+----------------------------------
+
+The first sweep used sixteen model columns, and the model took a 5 ns step
+whenever the column was awake. It wrote about 1000 reads a minute, so the
+sweep would have run for about 100 minutes. The model's fine step is now one
+clock period (50 ns), since every line edge already advances the nodes
+exactly, and the sweep uses eight columns (32 pixels) and 20 levels.
