@@ -33,11 +33,103 @@ from simulations with both taken from their extracted layouts (capacitance
 only) and every other block schematic with estimated wire loads; figures
 marked schematic have no drawn block in them.
 
-.. image:: pixtile_layout.png
+The block diagram shows the signal path from the film to the buffered output
+and the control lines from the sequencer.
 
-.. image:: cds_layout.png
+::
 
-2. Blocks
+   a-Se film -> PIX[3:0] -> pixtile (4 pixels, drawn) -> COL -> cds (drawn) -> Y -> ota -> VOUT (2 pF)
+                   ^ RSTN RSTS HOLD SELB [3:0], VRST          ^ colload (3 uA load, anti-eclipse, white clip)
+   seq (1.2 V) -> drivers (level shifters, VRST buffer) -> EN CLAMP SAMPLE BOT ECL LIFT
+                                     bias (VBP VBN VECL VLIFT, VCLAMP follower), gated by EN
+                                     holdref (VHOLD, VCLIP), always on
+
+2. Pins
+=======
+
+The column's pins are those of the column subcircuit (ip/column.spice), and
+the sequencer's are those of rtl/seq.sv. The sequencer drives every control
+line of the column on the 1.2 V supply, and the level shifters in the
+drivers block take them to VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 52
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the sequencer and the level shifters' input side
+   * - VSS
+     - supply
+     - 0 V
+     - ground, substrate and the film's counter-electrode return
+   * - PIX0 to PIX3
+     - analog
+     - 0 to VCLIP
+     - integration nodes, one TopMetal2 electrode each under the film
+   * - VOUT
+     - output
+     - 0.3 to 1.8 V
+     - buffered CDS output, drives 2 pF; valid while valid is high
+   * - EN
+     - input
+     - 1.2 V logic
+     - wakes the bias, load and buffer; low is power-down
+   * - SEL0 to SEL3
+     - input
+     - 1.2 V logic
+     - row select, high selects the row's follower onto COL
+   * - RSTN0 to RSTN3
+     - input
+     - 1.2 V logic
+     - node-side reset gate M1a of each row (slew-limited at VDD)
+   * - RSTS0 to RSTS3
+     - input
+     - 1.2 V logic
+     - ground-side reset gate M1b of each row, X to VRST
+   * - HOLD0 to HOLD3
+     - input
+     - 1.2 V logic
+     - hold device M1c of each row, X to VHOLD; high while integrating
+   * - CLAMP, SAMPLE, BOT
+     - input
+     - 1.2 V logic
+     - CDS clamp of X to VCLAMP, sample switch X to Y, bottom plate of Cs
+   * - ECL
+     - input
+     - 1.2 V logic
+     - anti-eclipse clamp of COL during the reset and its sample
+   * - LIFT
+     - input
+     - 1.2 V logic
+     - VRST buffer on, VRST at VLIFT; low holds VRST at ground
+   * - clk
+     - input
+     - 1.2 V logic
+     - 20 MHz read clock; it may stop between reads
+   * - rst_n
+     - input
+     - 1.2 V logic
+     - asynchronous reset of the sequencer, released on the second clock edge
+   * - start, row[1:0]
+     - input
+     - 1.2 V logic
+     - starts a read of the row given, sampled on a rising clock edge
+   * - valid
+     - output
+     - 1.2 V logic
+     - high for the ten Output cycles, while VOUT holds the read
+
+3. Blocks
 =========
 
 The column is built from the blocks below, each one SPICE subcircuit in ip/.
@@ -84,8 +176,37 @@ The column is built from the blocks below, each one SPICE subcircuit in ip/.
      - read sequencer (rtl/seq.sv), through the stock OpenROAD flow on
        sg13g2_stdcell
 
-3. Operation
+4. Operation
 ============
+
+The column has four operating modes. Supply currents are those of the supply
+bench at tt (section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Mode
+     - State
+     - Entered by
+   * - Power-up
+     - holdref settles VHOLD and VCLIP; the benches start their first read
+       20 us after the supplies
+     - VDD and VDDL rising, rst_n low
+   * - Sleep
+     - EN low, bias, load and buffer off, every row integrating (RSTN and
+       RSTS low, HOLD high, row deselected, VRST at ground); only holdref
+       draws current
+     - end of a read, or rst_n low
+   * - Read
+     - one row is woken, clamped, reset, lifted, sampled, output and released
+       in 147 cycles (7.35 us at 20 MHz)
+     - start high on a rising clock edge while the sequencer is idle; a
+       start during a read is ignored
+   * - Reset
+     - every line at its sleep level at once; the read in progress is
+       abandoned, and its row's next read starts from an unknown level
+     - rst_n low, asynchronously
 
 A read starts on the sequencer's start input with a row address. The table
 gives the phases in order with their default lengths in 50 ns cycles, all of
@@ -146,7 +267,7 @@ extracted).
 
 .. image:: frame_read.png
 
-4. Electrical characteristics
+5. Electrical characteristics
 =============================
 
 The table lists the specification's rows and the column's own two with their
@@ -386,33 +507,4 @@ lux-sweep, tt) holds full scale at 0.311 V from 1e4 lux on and rises 5.6 mV
 at 1e6 lux. The crossings of the ranges (make crossings) are in
 doc/runs/crossings.txt.
 
-5. Open items
-=============
-
-The items below are not met or not built yet. The same list, with its
-figures, is printed by CI from signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Item
-     - State
-   * - Real-number model
-     - not built; the model_cg row and the dark-drift stretch row wait on it
-   * - Photon-transfer code
-     - only the linear-range fit is built
-   * - Planted faults
-     - the hold reference fault and the two layout faults are built; the
-       model's fault, a second circuit fault and the logic fault are not
-   * - Lift spread
-     - the lift above VHOLD spans 166 to 192 mV over the corners against
-       180 mV within 10 mV
-   * - Node budget
-     - electrode and wiring 3.85 fF a pixel against the plan's 2.5 fF
-   * - Electrode coupling in sign-off
-     - the sign-off's extraction cannot see it; an own extraction stands in
-   * - Eclipse at 1e6 lux (R9)
-     - full scale holds but rises 5.6 mV from 1e5 to 1e6 lux
-   * - Crossings
-     - misses at fs, 0 C, 3.0 V are listed in signoff/pending
+@@REST@@

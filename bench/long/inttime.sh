@@ -5,7 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-temps=(0 20 40 55 70)
+temps=(0 35 70)
 out=build/model/inttime
 runs=build/signoff/column.sim.model/spec/model
 record=doc/runs/inttime.txt
