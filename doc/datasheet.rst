@@ -260,8 +260,10 @@ them parameters of rtl/seq.sv. A read takes 147 cycles (7.35 us).
        ground)
      - 2
 
-M1a is released only after the row is deselected, so the follower's source
-step does not reach the floating node. The figure below shows the reads of
+A frame of the four pixels takes four reads, 29.6 us with the idle cycle
+after each, and each pixel integrates for the frame period less its own
+read. M1a is released only after the row is deselected, so the follower's
+source step does not reach the floating node. The figure below shows the reads of
 pixel 0 and of pixels 1 and 2 from the frame bench at tt (make frame,
 extracted).
 
@@ -272,7 +274,7 @@ extracted).
 
 The table lists the specification's rows and the column's own two with their
 worst figure over the corners and mismatch samples that each row names, from
-`signoff run signoff/column.toml` in the CI run of commit 8090c8d. The last
+`signoff run signoff/column.toml` in the CI run of commit 3983b1f. The last
 column says what was simulated: extracted means the pixel tile and the CDS
 stage from their layouts and every other block schematic; schematic means a
 bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
@@ -296,15 +298,15 @@ bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
      - extracted
    * - Conversion gain at the output, one pixel lit
      - at least 12
-     - 21.8
+     - 21.4
      - uV/e-
-     - ff_hot (21.8 to 22.6)
+     - ss_cold (21.4 to 21.7)
      - extracted
    * - Conversion gain, mismatch
      - at least 12
-     - 21.9
+     - 21.7
      - uV/e-
-     - tt (21.9 to 22.1)
+     - tt (21.7 to 21.8)
      - extracted
    * - Linear range within 1% of best fit
      - at least 0.8
@@ -344,9 +346,9 @@ bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
      - extracted
    * - Dark drift over 100 ms at 70 C, from the model (stretch)
      - at most 20
-     - not measured
+     - 23.3 (missed)
      - mV
-     - model not built
+     - ff_hot at 70 C (9.7 to 23.3)
      - model
    * - Whole column with sequencer, signal per electron
      - 12 to 107
@@ -368,9 +370,9 @@ bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
      - schematic
    * - Model conversion gain against transistors
      - at most 3
-     - not measured
+     - 2.13
      - %
-     - model not built
+     - ss_cold (0.38 to 2.13)
      - model
    * - Sequencer testbench failures
      - 0
@@ -403,7 +405,8 @@ bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
      - ff_hot (0.937 to 0.944)
      - schematic
 
-The benches print the further figures below, in the same CI run, every one
+The benches print the further figures below, in the CI run of commit
+8090c8d except the cg rows, which are from the CI run of 3983b1f, every one
 extracted.
 
 .. list-table::
@@ -417,13 +420,13 @@ extracted.
      - Unit
    * - Node capacitance, integrating, with the film (cg)
      - 6.08
-     - 6.07
+     - 6.10
      - 6.07
      - fF
-   * - Pixel to output gain, follower and CDS (cg)
-     - 0.835
-     - 0.856
-     - 0.825
+   * - Pixel to output gain, follower and CDS, from the integrating node (cg)
+     - 0.822
+     - 0.814
+     - 0.820
      - V/V
    * - Dark output level (frame)
      - 1.488
@@ -507,4 +510,258 @@ lux-sweep, tt) holds full scale at 0.311 V from 1e4 lux on and rises 5.6 mV
 at 1e6 lux. The crossings of the ranges (make crossings) are in
 doc/runs/crossings.txt.
 
-@@REST@@
+6. Typical curves
+=================
+
+The curves below come from the runs named under each. The frame read is in
+section 4.
+
+The linearity curve gives the read output against the charge of ten stepped
+exposures at ss_cold, where the linear range is least, with the residual
+from the best-fit line over the linear range (make curves, extracted).
+
+.. image:: linearity.png
+
+The noise contributors of the read-noise estimate at tt are shown in uV rms
+at the output (make curves, extracted). They add in power.
+
+.. image:: noise_contributors.png
+
+The photon transfer curve is measured by the project's photon-transfer code
+(ptc.measure) on frames of the real-number model at tt, eight model columns
+with photon, dark and read noise, 64 frames a level and 1 ms of integration
+(make ptc, doc/runs/ptc.txt, model).
+
+.. image:: ptc.png
+
+The dark drift of a released node at 70 C is shown against time, with and
+without the film's dark current, at tt and ff_hot (make inttime, model).
+
+.. image:: dark_drift.png
+
+7. Layout
+=========
+
+The pixel tile is drawn 40 x 40 um with four pixels alike, each under a 12 um
+TopMetal2 electrode centred on its 20 um cell, and a grounded guard between
+the electrodes. The CDS stage is 37.94 um wide, with Cc and Cs in common
+centroid between dummy rows. Both are drawn by one Magic script each
+(layout/) on the kit's device generators, and pass DRC and LVS in their own
+sign-off configurations.
+
+.. image:: pixtile_layout.png
+
+.. image:: cds_layout.png
+
+8. Integration time against temperature
+=======================================
+
+The longest integration before the dark signal of a released node reaches
+20 mV, the specification's dark-drift budget, is given below from the
+real-number model with its node-current table taken at each temperature
+(make inttime, doc/runs/inttime.txt, model at tt and ff_hot). The film's
+dark current of 0.8 fA alone takes the node 20 mV in about 150 ms, so the
+film sets the limit wherever the node's own current is small.
+
+The times are in ms. A time of 10000 means the dark signal stayed within
+20 mV for the whole 10 s run, because the node's own current and the film's
+cancel at that level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Temperature
+     - Node current alone
+     - With the film
+     - Unit
+   * - tt
+     - 0 C
+     - 658
+     - 204
+     - ms
+   * - tt
+     - 35 C
+     - 488
+     - 230
+     - ms
+   * - tt
+     - 70 C
+     - 154
+     - beyond 10000
+     - ms
+   * - ff_hot
+     - 0 C
+     - 684
+     - 200
+     - ms
+   * - ff_hot
+     - 35 C
+     - 420
+     - 248
+     - ms
+   * - ff_hot
+     - 70 C
+     - 86
+     - 196
+     - ms
+
+At 0 C the node-current table rises almost linearly with PIX, by about
+1 fA/V, which the operating points did not separate from the solver's own
+floor, so the times at 0 C are a lower bound.
+
+.. image:: integration_time.png
+
+9. Real-number model
+====================
+
+The model (model/column.sv) integrates each node's photocurrent, film dark
+current and own current over its capacitance, moves the node by the select
+step and the ratio of its deselected to its selected capacitance at select,
+and carries the follower, CDS and buffer as gain and offset, with the clip
+level, the lifted reset and the release step. Photon and dark shot noise are
+drawn from a seeded generator, and read noise from the noise bench's total.
+The sequencer (rtl/seq.sv) drives it.
+
+Its parameters are written at each corner by the model bench (bench/model.sh)
+from block simulations on the same netlists as every other bench: the node's
+levels and capacitance from sequenced reads of one lit pixel, the follower
+from a sweep of PIX, the CDS stage and buffer from a clamped step on COL, the
+node current against PIX from stepped operating points at the corner's
+temperature and at 70 C, and the noise bench's total. The bench then runs
+the model and the transistors' conversion-gain bench in the same folder.
+The table gives the agreement in the CI run named in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model bench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Conversion gain, model
+     - 21.75
+     - 21.83
+     - 21.75
+     - uV/e-
+   * - Conversion gain, transistors (cg bench)
+     - 21.67
+     - 21.37
+     - 21.65
+     - uV/e-
+   * - Agreement (model_cg)
+     - 0.38
+     - 2.13
+     - 0.48
+     - %
+   * - Node capacitance, deselected and selected
+     - 6.07, 5.34
+     - 6.05, 5.34
+     - 6.06, 5.32
+     - fF
+   * - Follower and CDS gain
+     - 0.981, 0.739
+     - 0.983, 0.740
+     - 0.978, 0.738
+     - V/V
+   * - Own dark drift, 100 ms at 70 C (dark_drift)
+     - 13.1
+     - 9.7
+     - 23.3
+     - mV
+   * - Film's share of the dark drift, 100 ms at 70 C
+     - 13.0
+     - 13.0
+     - 13.0
+     - mV
+
+At ss with 70 C, which the model_cg row does not judge, the agreement is
+3.5%. The photon-transfer code measures 22.07 uV/e- on the model's frames at
+tt, 1.4% from the model's own 21.75 uV/e-, with 12.9 e- of read noise, a
+shot-noise slope of 0.496, a linear range of 1.16 V and a full well of
+52.7 ke- (make ptc, doc/runs/ptc.txt). The hold-follower fault takes the
+model's own drift at tt and 70 C from 13.1 to 300 mV (make model-fault,
+doc/runs/model_fault.txt).
+
+10. Verification summary
+========================
+
+The table summarises what is verified and how.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Coverage
+   * - Specification rows
+     - every row of the locked table is judged by `signoff run
+       signoff/column.toml` in CI; pixtile and cds have their own
+       configurations with DRC, LVS and extraction
+   * - Corners
+     - tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C, wcs passives) and ff_hot
+       (ff, 3.6 V, 70 C, bcs passives); the leakage row also at 3.0 and 3.6 V
+       and 70 C at every corner; the dark-drift row at 70 C at every corner
+   * - Mismatch
+     - ten fixed seeds for conversion gain (tt) and linear range (ss_cold)
+   * - Crossings
+     - ff at 70 C and 3.0 V, ss with bcs passives, ff with wcs passives, sf
+       and fs, each by the blocks' shortest benches (make crossings,
+       doc/runs/crossings.txt); one miss at fs, 0 C, 3.0 V is listed
+   * - Planted faults
+     - four patches, each shown caught by sign-off in CI: the hold
+       follower's gate on the wrong node (leak_ratio; it also moves the
+       model's dark drift, make model-fault, doc/runs/model_fault.txt), the
+       Miller capacitor drawn half size (buffer_pm), the lift falling at
+       Release instead of Hold (seq_bench), and a via missing in each drawn
+       block (LVS of pixtile and cds)
+   * - Logic
+     - the sequencer's testbench checks every line against a reference each
+       cycle, every read's output against the charge given through the
+       model's gain (within 0.5 mV plus 1% of the signal), the release and
+       lift order, BOT closed while valid, starts during a read and the
+       reset test with no unknown output; the stock OpenROAD flow routes it
+       with no violation and positive setup and hold slack
+   * - Photon-transfer code
+     - unit tests on synthetic shot-noise frames of known gain (within 2%),
+       a factor of two and swapped levels caught, and garbled input
+       rejected (make unit)
+   * - Not verified
+     - noise of the clocked circuit in transient (ngspice's devices are
+       silent in transient, so read noise is an estimate from .noise);
+       reset kT/C of the pixel; the whole array beyond one column of four
+       pixels (the benches load VRST, VHOLD and COL as for 256 rows); the
+       resistance of the drawn wiring (extraction is capacitance only); the
+       film itself, which is a bench model; and every block other than
+       pixtile and cds as a layout
+
+11. Open items
+==============
+
+The items below are not met. The same list, with its figures, is printed by
+CI from signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - Dark drift at ff_hot (stretch)
+     - the model's own drift over 100 ms at 70 C is 23.3 mV at ff_hot
+       against 20 mV
+   * - Lift spread
+     - the lift above VHOLD spans 166 to 192 mV over the corners against
+       180 mV within 10 mV
+   * - Node budget
+     - electrode and wiring 3.85 fF a pixel against the plan's 2.5 fF
+   * - Electrode coupling in sign-off
+     - the sign-off's extraction cannot see it; an own extraction stands in
+   * - Eclipse at 1e6 lux (R9)
+     - full scale holds but rises 5.6 mV from 1e5 to 1e6 lux
+   * - Crossing fs, 0 C, 3.0 V
+     - a bright neighbour moves the read 2.37 mV against 1 mV, and a clipped
+       read ends at 0.262 V

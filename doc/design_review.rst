@@ -296,3 +296,60 @@ below X) are covered by V1. R3 (bright neighbour): the read output moves
 0.03, 0.85 and 0.71 mV with pixel 3 at 1000 times the light (frame), under
 1 mV at the three corners; at fs, 0 C and 3.0 V it moves 2.37 mV (listed).
 R9 (eclipse) is under V5.
+
+4. Model, logic and planted faults
+==================================
+
+The real-number model, the sequencer's bench around it and the photon-transfer
+code were reviewed against the transistors and against each other, and every
+planted fault was run by sign-off. Results are from the CI run named in the
+datasheet's section 5, or from the run that is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - M1
+     - The cg bench's first exposure started from the first read after
+       power-up, whose release sits about 4 mV low at ss_cold, so the
+       transistors' gain read 3.5% above the model's.
+     - serious
+     - One priming read before both exposures (design failures 9.4).
+     - model bench at every corner: model_cg 0.38% tt, 2.13% ss_cold and
+       0.48% ff_hot (CI run of 3983b1f).
+   * - M2
+     - ngspice's notes on stderr split the node-current table that the model
+       bench reads, and two rows were lost at ss_cold.
+     - minor
+     - stdout and stderr to separate files, both searched for errors.
+     - model bench: the table's row count is checked against the count the
+       deck prints, and a mismatch fails the bench.
+   * - M3
+     - A sequencer that releases M1a with the lift already off leaves the
+       node at ground, below X, and the reads still look right.
+     - fatal
+     - The testbench checks at every release that the row is deselected, EN
+       is low and the lift is on, and that the lift falls only after both
+       resets.
+     - planted fault tests/faults/seq_lift_early.patch, caught by seq_bench.
+   * - M4
+     - A Miller capacitor drawn at half its area keeps the buffer working in
+       DC benches while its phase margin falls to about 50 degrees.
+     - serious
+     - None needed in the product; the fault is planted to show the row
+       catches it.
+     - planted fault tests/faults/ota_miller_cap_half.patch, caught by
+       buffer_pm (48.3 to 51.8 degrees with the fault, signoff sim loop).
+   * - M5
+     - The hold follower's gate on the wrong node takes VHOLD to a few mV,
+       and the stack leaks almost like a plain pixel.
+     - fatal
+     - None needed in the product; the fault is planted.
+     - tests/faults/holdref_follower_gate.patch, caught by leak_ratio; the
+       model's dark drift moves with it (make model-fault,
+       doc/runs/model_fault.txt).

@@ -497,3 +497,15 @@ whenever the column was awake. It wrote about 1000 reads a minute, so the
 sweep would have run for about 100 minutes. The model's fine step is now one
 clock period (50 ns), since every line edge already advances the nodes
 exactly, and the sweep uses eight columns (32 pixels) and 20 levels.
+
+9.4 Conversion-gain bench started from the first read after power-up
+--------------------------------------------------------------------
+
+The cg bench's first exposure started from the release of the first read
+after power-up. At ss_cold that read releases the node about 4 mV lower than
+the read after it (model bench's node simulation), and the difference of the
+two reads' start levels entered the gain: the bench gave 22.62 uV/e-, and the
+model, which releases every read alike, was 3.5% below it. The bench now
+primes the node with one read before both exposures, and gives 21.37 uV/e-
+at ss_cold (21.67 tt, 21.65 ff_hot, signoff sim cg). The start level still
+depends on the read before it by a few mV, which the model does not carry.

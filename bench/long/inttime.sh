@@ -28,7 +28,8 @@ iverilog -g2012 -o "$out/inttime.vvp" model/column.sv model/inttime_top.sv rtl/s
 } > "$record"
 for corner in tt ff_hot; do
     for temp in "${temps[@]}"; do
-        folder=$runs/${corner}_temp_$temp
+        # signoff names the run folders by the temperature as a real (temp_0.0)
+        folder=$runs/${corner}_temp_$temp.0
         [ -f "$folder/model_params.txt" ] || { echo "inttime.sh: $folder/model_params.txt is missing" >&2; exit 1; }
         log=$out/${corner}_$temp.log
         trace=

@@ -25,15 +25,18 @@ intact=$!
 wait "$intact"
 
 figures() {
-    grep -E "^model $corner(:| temp=70:)" "$1" | tr ',' '\n' \
-        | grep -E "^ *(model $corner[^:]*: )?(cg_err_pct|drift_mv|own_drift_mv|film_drift_mv|vhold_v)=" \
-        | sed -E 's/^ *model [^:]*: //'
+    grep -E "^model $corner" "$1" | while IFS= read -r line; do
+        run=${line%%:*}
+        values=$(echo "${line#*: }" | tr -d ' ' | tr ',' '\n' \
+            | grep -E '^(cg_err_pct|drift_mv|own_drift_mv|film_drift_mv|vhold_v)=' | tr '\n' ' ')
+        echo "${run#model }: $values"
+    done
 }
 
 {
     echo "# make model-fault: bench/model.sh at $corner on the committed tree, commit $(git rev-parse --short HEAD),"
     echo "# and on a copy with tests/faults/holdref_follower_gate.patch applied (pixtile and cds extracted)."
-    echo "# Each block: the run at the corner's temperature, then the run at 70 C."
+    echo "# One line a run: the corner's own temperature, and the run at 70 C for the dark_drift row."
     echo "## intact"
     figures "$work/intact.log"
     echo "## faulted"

@@ -24,34 +24,35 @@ extracted.
 ## Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/column.toml` in the CI run of commit 8090c8d (.ci/run on a clean
-clone with an empty HOME, 23 minutes on 8 cores, verdict SIGNOFF OPEN; the
-tile and CDS configurations ended SIGNOFF PASS). The pixel tile and the CDS
-stage are simulated from their extracted layouts in every row; every other
-analog block is schematic with estimated wire loads, which signoff's status
-column calls schematic. The sequencer's rows come from its Icarus testbench
-and the stock OpenROAD flow. The model's row is not measured because the
-real-number model is not built yet, and stands on the open list,
-signoff/pending, with every other open item. The last two rows are the
-column's own.
+signoff/column.toml` in the CI run of commit 3983b1f (.ci/run on a clean
+clone with an empty HOME, 36 minutes on 8 cores while other model runs
+shared the cores; verdict SIGNOFF PASS, and the tile and CDS configurations
+ended SIGNOFF PASS too). The pixel tile and the CDS stage are simulated from
+their extracted layouts in every row; every other analog block is schematic
+with estimated wire loads, which signoff's status column calls schematic.
+The model's rows come from the real-number model on parameters from block
+simulations at the same corner. The sequencer's rows come from its Icarus
+testbench and the stock OpenROAD flow. The dark-drift row is a stretch row,
+missed at ff_hot and listed on the open list, signoff/pending. The last two
+rows are the column's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Integration-node leakage of a single equal reset device sourced at the reset level, over that of the stacked reset; reset off, node at 1.0 V, 70 C, gmin at most 1e-15 S | at least 5 | 9.4549 | x | ss_cold temp=70 vdd=3.0 | 9.4549 | 46.276 | met on the schematic |
-| Conversion gain at the column output | at least 12 | 21.785 | uV/e- | ff_hot | 21.785 | 22.619 | met on the schematic |
+| Conversion gain at the column output | at least 12 | 21.374 | uV/e- | ss_cold | 21.374 | 21.671 | met on the schematic |
 | Linear range at the column output, within 1% of the best-fit line | at least 0.8 | 0.9788 | V | ss_cold | 0.9788 | 0.9788 | met on the schematic |
 | Buffer output settled within 1 mV after enable | at most 1.5 | 0.89558 | us | ss_cold | 0.89558 | 0.89558 | met on the schematic |
 | Read noise, excluding the pixel's reset kT/C: an estimate from .noise plus the sampling capacitors' kT/C | at most 15 | 13.635 | e- | tt | 13.635 | 13.635 | met on the schematic |
 | Active supply current | at most 150 | 123.78 | uA | tt | 123.78 | 123.78 | met on the schematic |
-| Dark drift of the integration node over 100 ms at 70 C, from the model | at most 20 |  | mV |  |  |  | not measured (stretch) |
+| Dark drift of the integration node over 100 ms at 70 C, from the model | at most 20 | 23.345 | mV | ff_hot temp=70 | 9.7459 | 23.345 | missed on the schematic (stretch) |
 | Power-down supply current | at most 50 | 25.35 | nA | tt | 25.35 | 25.35 | met on the schematic (stretch) |
 | Whole column with sequencer: read pixel's signal at the buffered output, per electron (typical) | at least 12, at most 107 | 21.325 | uV/e- | tt | 21.325 | 21.325 | met on the schematic |
 | Whole column with sequencer: read pixel's signal at the buffered output, per electron (every corner) | at least 12, at most 107 | 21.137 | uV/e- | ff_hot | 21.137 | 21.366 | met on the schematic |
 | Phase margin of the unity-gain buffer loop, driving 2 pF | at least 60 | 71.292 | deg | ff_hot | 71.292 | 73.311 | met on the schematic |
 | Self-biased references, 1 us after enable and after a slow supply ramp, over their settled current (worst case) | at least 0.95 | 0.97944 | x | ss_cold | 0.97944 | 0.98967 | met on the schematic |
-| Conversion gain at the column output, every mismatch sample (typical) | at least 12 | 21.867 | uV/e- | tt sample 1 | 21.867 | 22.058 | met on the schematic |
+| Conversion gain at the column output, every mismatch sample (typical) | at least 12 | 21.666 | uV/e- | tt sample 1 | 21.666 | 21.814 | met on the schematic |
 | Linear range at the column output, every mismatch sample (slow, 0 C, 3.0 V) | at least 0.8 | 0.97496 | V | ss_cold sample 9 | 0.97496 | 0.98175 | met on the schematic |
-| Real-number model's conversion gain against the transistors' at the same corner | at most 3 |  | % |  |  |  | not measured |
+| Real-number model's conversion gain against the transistors' at the same corner | at most 3 | 2.133 | % | ss_cold | 0.38235 | 2.133 | met on the schematic |
 | Sequencer self-checking bench and reset test in Icarus: failures and unknown outputs | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow on sg13g2_stdcell: routing violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer setup slack, worst of slow and fast corners, 5% derate | at least 0 | 38.672 | ns | tt | 38.672 | 38.672 | met |
@@ -61,7 +62,7 @@ column's own.
 
 The drawn blocks' own configurations give, in the same run: leak_ratio on
 the extracted tile alone 9.45 to 46.3 (signoff/pixtile.toml), conversion gain
-with the extracted stage 21.8 to 22.6 uV/e-, CDS width 37.94 um and CDS gain
+with the extracted stage 21.4 to 21.7 uV/e-, CDS width 37.94 um and CDS gain
 0.737 to 0.739 (signoff/cds.toml). Further figures are in the datasheet
 (doc/datasheet.rst).
 
@@ -76,9 +77,12 @@ both layouts).
 | `make frame` | the main job: the whole column with its sequencer, reads of pixel 0 and its neighbours at typical, and doc/frame_read.png |
 | `make test` | the tests: unit tests, the electrode coupling of the tile, the sequencer testbench, `signoff run` on every configuration in signoff/, and the open list |
 
-`make dark100ms`, `make lux-sweep` and `make crossings` are long runs outside
-CI, recorded in doc/runs/. `make layout-png` redraws the layout pictures in
-doc/.
+`make dark100ms`, `make lux-sweep`, `make crossings`, `make ptc` (photon
+transfer of the real-number model), `make inttime` (integration time against
+temperature and the 70 C drift curve) and `make model-fault` (the hold
+follower fault seen by the model) are long runs outside CI, recorded in
+doc/runs/. `make curves` redraws the linearity and noise plots, and `make
+layout-png` the layout pictures in doc/.
 
 ## Tools
 
@@ -98,7 +102,8 @@ pydeps`, which `make frame` and `make test` run first.
 | ip/ | one SPICE subcircuit a block |
 | layout/ | Magic scripts of the pixel tile and the CDS stage, the coupling check and the layout pictures |
 | bench/ | ngspice decks, one a figure group; bench/long/ holds the long runs |
-| rtl/ | sequencer, its d_cosim wrapper and its testbench |
+| rtl/ | sequencer, its d_cosim wrapper and its testbench around the model |
+| model/ | real-number SystemVerilog model of the column and its testbench tops |
 | flow/ | the sequencer through the stock OpenROAD flow |
 | ptc/ | linear-range, read-noise and photon-transfer measurements (`python3 -m ptc.measure FRAMES`) |
 | signoff/ | sign-off configurations, the locked limits and the open list |
