@@ -509,3 +509,21 @@ model, which releases every read alike, was 3.5% below it. The bench now
 primes the node with one read before both exposures, and gives 21.37 uV/e-
 at ss_cold (21.67 tt, 21.65 ff_hot, signoff sim cg). The start level still
 depends on the read before it by a few mV, which the model does not carry.
+
+9.5 Model bench, first cut
+--------------------------
+
+The first cut of the model bench failed in these ways before it ran clean.
+The leak deck's forcing source was reversed against the leak bench's, so the
+node current had the wrong sign; the current out of the node is now taken
+with the source's positive side at the forced node. A .csparam vector printed
+beside transient vectors came out under a plot-prefixed name that the figure
+reader missed, so values are copied into the transient plot first. The
+release step was first measured after EN fell (16.8 mV), 2 mV off the
+release level; it is now counted from the reset sample's level (14.7 mV at
+tt). The table's row count, printed as 7.1e+01, was cut to 7 by the shell
+and is now rounded in awk. Icarus took the string escape for a carriage
+return as the letter r and cut a parameter name, so line ends are compared
+as byte codes. The CDS deck driven by the sequencer took 2 minutes on the
+clock's time steps; periodic lines from the phase table give the same
+figures within 2e-5 in 44 s.
