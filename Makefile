@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all pydeps rtl layout layout-png coupling frame curves test unit seq-bench signoff pending dark100ms lux-sweep crossings clean
+.PHONY: all pydeps rtl gates layout layout-png coupling frame curves test unit seq-bench signoff signoff-cells pending dark100ms lux-sweep crossings clean
 
 include rtl/rtl.mk
 
@@ -24,6 +24,22 @@ rtl: build/rtl/seq_cosim.vvp
 build/rtl/seq_cosim.vvp: rtl/seq_cosim.v rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/seq_cosim.v rtl/seq.sv
+
+# ---- sequencer as transistors, for the supply bench ---------------------------
+# The stock flow routes its own copy, and gate_netlist.py writes the routed
+# cells, clock tree and buffers included, as one subcircuit on the kit's
+# standard-cell SPICE netlists
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+ROUTED  := build/rtl/flow/results/ihp-sg13g2/seq/base/6_final.v
+
+gates: build/rtl/seq_gates.spice
+
+build/rtl/seq_gates.spice: rtl/seq.sv rtl/gate_netlist.py flow/config.mk flow/constraint.sdc flow/run_flow.sh
+	mkdir -p build/rtl
+	bash flow/run_flow.sh $(CURDIR)/build/rtl/flow > build/rtl/flow.log
+	TMPDIR=/tmp yosys -q -l build/rtl/seq_gates.log -p "read_liberty -lib $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	    read_verilog $(ROUTED); hierarchy -top seq; flatten; opt_clean; write_json build/rtl/seq_gates.json"
+	$(PYTHON) rtl/gate_netlist.py build/rtl/seq_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # ---- real-number model: the photon-transfer sweep ------------------------------
 # bench/model.sh compiles its own copies in its run folder
@@ -42,12 +58,13 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
 
-# Electrode coupling of the tile from an extraction with a wide sidewall
-# halo: the sign-off's extraction stops at the electrodes' spacing
+# Electrode coupling of a 3 x 3 array of abutted tiles from an extraction with
+# a wide sidewall halo: the sign-off's extraction stops short of the
+# electrodes' spacing
 coupling: build/layout/pixtile.gds
 	rm -rf build/layout/coupling
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/coupling.tcl < /dev/null > coupling.log
-	$(PYTHON) layout/coupling.py build/layout/coupling/pixtile.spice
+	$(PYTHON) layout/coupling.py build/layout/coupling/tiles.spice
 
 # Pictures of both layouts for the datasheet, from the built GDS
 layout-png: pydeps layout
@@ -77,10 +94,16 @@ unit: pydeps
 seq-bench:
 	bash rtl/run_tb.sh
 
-# Every configuration in signoff/, whole
+# Every configuration in signoff/, whole. The drawn cells' configurations
+# need no sequencer netlist, so they run while the build routes it; the
+# column's, which simulates that netlist, runs last.
 signoff: rtl layout
+	$(MAKE) --no-print-directory -j2 -O gates signoff-cells
+	signoff run $(CONFIG)
+
+signoff-cells: rtl layout
 	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	    case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
 	    signoff run $$config || exit 1; \
 	done
 

@@ -31,10 +31,10 @@ Xpix3 pixd col3 0 0 vdd vdd 0 vhold vclip 0 pixel
 
 * ---- starting levels of the hold reference ----------------------------------
 .nodeset v(xhold.bias_p)={vdd - 0.53} v(xhold.bias_n)=0.39 v(xhold.delta)=0.062
-+ v(xhold.split_gate)=0.67 v(xhold.start)=0 v(xhold.hold_gate)=0.51 v(xhold.hold_split)=0.12
++ v(xhold.split_gate)=0.67 v(xhold.start)=0 v(xhold.hold_gate)=0.59 v(xhold.hold_split)=0.17
 + v(xhold.amp_tail)={vdd - 0.85} v(xhold.amp_mirror)=0.40 v(xhold.divider4)={vdd * 7 / 11}
 + v(xhold.clip_ref)={vdd * 7 / 11 - 0.92} v(xhold.shunt_gate)=0.43 v(xhold.sink_bias)=0.52
-+ v(vhold)=0.13 v(vclip)={vdd * 7 / 11}
++ v(vhold)=0.18 v(vclip)={vdd * 7 / 11}
 
 .control
 set num_threads=1

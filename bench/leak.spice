@@ -66,10 +66,10 @@ Xfloor pixf col selb vclip 0 floorpix
 * The always-on reference runs on nanoamperes in two loops, and its operating
 * point fails at some supplies unless ngspice starts near its settled levels
 .nodeset v(xref.bias_p)={vdd - 0.53} v(xref.bias_n)=0.39 v(xref.delta)=0.062
-+ v(xref.split_gate)=0.67 v(xref.start)=0 v(xref.hold_gate)=0.51 v(xref.hold_split)=0.12
++ v(xref.split_gate)=0.67 v(xref.start)=0 v(xref.hold_gate)=0.59 v(xref.hold_split)=0.17
 + v(xref.amp_tail)={vdd - 0.85} v(xref.amp_mirror)=0.40 v(xref.divider4)={vdd * 7 / 11}
 + v(xref.clip_ref)={vdd * 7 / 11 - 0.92} v(xref.shunt_gate)=0.43 v(xref.sink_bias)=0.52
-+ v(vhold)=0.13 v(vclip)={vdd * 7 / 11}
++ v(vhold)=0.18 v(vclip)={vdd * 7 / 11}
 
 * abstol 1e-18 A lies well below the fA currents measured. Tighter current
 * tolerances (abstol 1e-20 A, reltol 1e-4) stopped single operating points at

@@ -93,18 +93,6 @@ table_rows() {
 
 cd "$dir"
 
-# ---- node current, hold and clip levels: run temperature and 70 C ----------------
-sed 's/^\.temp .*/.temp 70/' "$header" > header_70c.spice
-grep -q '^\.temp 70$' header_70c.spice || fail "the header has no .temp line to set to 70 C"
-compose "$root/bench/model_leak.spice" "$header" leak.sp
-simulate leak
-compose "$root/bench/model_leak.spice" "$dir/header_70c.spice" leak_70c.sp
-simulate leak_70c
-
-vhold_v=$(figure leak.log vhold_v)
-clip_v=$(figure leak.log clip_v)
-film_dark_a=$(figure leak.log film_dark_a)
-
 # ---- reset, release and select levels, node capacitance ----------------------------
 compose "$root/bench/model_node.spice" "$header" node.sp
 simulate node
@@ -114,6 +102,31 @@ select_step_v=$(figure node.log select_step_v)
 dark_sel_v=$(figure node.log dark_sel_v)
 node_desel_f=$(figure node.log node_desel_f)
 node_sel_f=$(figure node.log node_sel_f)
+release_v=$(calc "$vlift_v - $release_step_v")
+
+# ---- M1a's node-side diffusion in the simulated tile --------------------------------
+diffusion=$(cd "$root" && python3 -c '
+import sys
+sys.path.insert(0, "bench")
+import leak_post
+area, perimeter, _ = leak_post.node_diffusion(open(sys.argv[1]).read())
+print(f"{area:.6g} {perimeter:.6g}")' "$netlist") || fail "M1a's node-side diffusion is not in $netlist"
+read -r m1a_ad m1a_pd <<< "$diffusion"
+
+# ---- node current, hold and clip levels: run temperature and 70 C ----------------
+# The lone M1a sits at the release level, so the split matches the start of
+# the model's drift
+sed 's/^\.temp .*/.temp 70/' "$header" > header_70c.spice
+grep -q '^\.temp 70$' header_70c.spice || fail "the header has no .temp line to set to 70 C"
+lone=".param vrelease = $release_v m1a_ad = $m1a_ad m1a_pd = $m1a_pd"
+compose "$root/bench/model_leak.spice" "$header" leak.sp "$lone"
+simulate leak
+compose "$root/bench/model_leak.spice" "$dir/header_70c.spice" leak_70c.sp "$lone"
+simulate leak_70c
+
+vhold_v=$(figure leak.log vhold_v)
+clip_v=$(figure leak.log clip_v)
+film_dark_a=$(figure leak.log film_dark_a)
 
 # ---- follower, from the dark signal up ------------------------------------------------
 compose "$root/bench/model_follower.spice" "$header" follower.sp \
@@ -212,4 +225,9 @@ cg_err_pct=$(calc "($cg_err_pct) < 0 ? -($cg_err_pct) : ($cg_err_pct)")
         vlift_v "$vlift_v" vhold_v "$vhold_v" release_step_mv "$(calc "$release_step_v * 1e3")" \
         clip_v "$clip_v" sf_gain "$sf_gain" cds_gain "$cds_gain" buf_gain "$buf_gain" \
         read_noise_uv "$read_noise_uv"
+    printf '%s = %.6g\n' release_v "$release_v" vhold_70c_v "$(figure leak_70c.log vhold_v)" \
+        node_fa "$(figure leak_70c.log node_fa)" node_device_fa "$(figure leak_70c.log node_device_fa)" \
+        node_junction_fa "$(figure leak_70c.log node_junction_fa)" \
+        node_channel_fa "$(figure leak_70c.log node_channel_fa)" node_ids_fa "$(figure leak_70c.log node_ids_fa)" \
+        m1a_node_area_um2 "$(calc "$m1a_ad * 1e12")" m1a_node_perim_um "$(calc "$m1a_pd * 1e6")"
 } | tee figures.txt

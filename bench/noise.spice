@@ -78,10 +78,10 @@ Cadc vout 0 2p
 * The always-on reference runs on nanoamperes in two loops, and its operating
 * point fails at some supplies unless ngspice starts near its settled levels
 .nodeset v(xcol.xhold.bias_p)={vdd - 0.53} v(xcol.xhold.bias_n)=0.39 v(xcol.xhold.delta)=0.062
-+ v(xcol.xhold.split_gate)=0.67 v(xcol.xhold.start)=0 v(xcol.xhold.hold_gate)=0.51 v(xcol.xhold.hold_split)=0.12
++ v(xcol.xhold.split_gate)=0.67 v(xcol.xhold.start)=0 v(xcol.xhold.hold_gate)=0.59 v(xcol.xhold.hold_split)=0.17
 + v(xcol.xhold.amp_tail)={vdd - 0.85} v(xcol.xhold.amp_mirror)=0.40 v(xcol.xhold.divider4)={vdd * 7 / 11}
 + v(xcol.xhold.clip_ref)={vdd * 7 / 11 - 0.92} v(xcol.xhold.shunt_gate)=0.43 v(xcol.xhold.sink_bias)=0.52
-+ v(xcol.vhold)=0.13 v(xcol.vclip)={vdd * 7 / 11}
++ v(xcol.vhold)=0.18 v(xcol.vclip)={vdd * 7 / 11}
 * The Output state's floating Y needs more operating-point iterations.
 * The default gmin of 1 pS across the read node's junctions drives about
 * 1.5 pA through the 1 Tohm hold, which lifts the node to 1.6 V and gives

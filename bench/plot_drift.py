@@ -46,11 +46,14 @@ def main(argv):
             print(f"plot_drift.py: {error}", file=sys.stderr)
             return 1
         axes.plot(times, own, "--", color=color, label=f"{corner}, node current alone")
-        axes.plot(times, film, "-", color=color, label=f"{corner}, with the film's dark current")
+        axes.plot(times, film, "-", color=color, label=f"{corner}, with the film, its dark current activated with temperature")
     for limit in (-20.0, 20.0):
         axes.axhline(limit, color="gray", linewidth=0.8, linestyle=":")
     axes.set_xlabel("time from the release (ms)")
     axes.set_ylabel("node drift (mV)")
+    # At 70 C the film's current is about 250 times the node's own, so a
+    # linear scale near zero keeps the node's own drift readable
+    axes.set_yscale("symlog", linthresh=20.0)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.suptitle("Dark drift at 70 C (model, make inttime)", fontsize=9)

@@ -17,11 +17,11 @@ def load(path):
             if not line:
                 continue
             fields = line.split()
-            if len(fields) != 6:
-                raise ValueError(f"{path} line {number}: six fields expected: {line!r}")
+            if len(fields) != 7:
+                raise ValueError(f"{path} line {number}: seven fields expected: {line!r}")
             corner = fields[0]
             try:
-                temp, own, own_reached, film, film_reached = (float(value) for value in fields[1:])
+                temp, own, own_reached, film, film_reached, _ = (float(value) for value in fields[1:])
             except ValueError:
                 raise ValueError(f"{path} line {number}: not a number: {line!r}") from None
             rows.setdefault(corner, []).append((temp, own, bool(own_reached), film, bool(film_reached)))
@@ -47,7 +47,7 @@ def main(argv):
         color = styles.get(corner, "tab:gray")
         temps = [point[0] for point in points]
         axes.semilogy(temps, [point[3] for point in points], "o-", color=color,
-                      label=f"{corner}, node and film dark current")
+                      label=f"{corner}, node and film, film rising with temperature")
         axes.semilogy(temps, [point[1] for point in points], "s--", color=color, alpha=0.6,
                       label=f"{corner}, node current alone")
         for point in points:

@@ -11,6 +11,11 @@
 * solver keeps its usual trtol beside the XSPICE devices
 .option xtrtol=7
 
+* The default gmin of 1 pS across the clip diode drives about 1.5 pA into the
+* read node, about 1% of the gain's photocurrent, so every read bench holds
+* gmin at the specification's bound
+.option gmin=1e-15
+
 * ---- supplies ----------------------------------------------------------------
 * Power comes up in 200 ns from an all-zero start (uic): every pixel node
 * floats on fA paths through its clip diode, which no operating point resolves

@@ -1,66 +1,54 @@
-supply: column supply current, active and asleep
+supply: column supply current through one read and the sleep after it
 * ==============================================================================
-* supply.spice  active and power-down supply current
+* supply.spice  column supply current, awake and asleep
 * ==============================================================================
-.include ../ip/column.spice
-.include photocond.spice
+.include readout.spice
 
 .param vdd = 3.3 vddl = 1.2
+.param qe = 0.3 lux0 = 0 lux1 = 0 lux2 = 0 lux3 = 0
+.param dark0 = 0.8f
 
-* ---- supplies ----------------------------------------------------------------
-* Power comes up in 200 ns from an all-zero start (uic): every pixel node
-* floats on fA paths through its clip diode, which no operating point resolves
-Vdd  vdd  0 PWL(0 0 200n {vdd})
-Vddl vddl 0 PWL(0 0 200n {vddl})
-
-* ---- logic inputs ------------------------------------------------------------
-* Row 0 selected and the column awake from 1 us to 21 us, CDS tracking, with
-* the VRST buffer on as from Lift to Output
-Vact act 0 PWL(0 0 1u 0 1.002u {vddl} 21u {vddl} 21.002u 0)
-Ren  act en   500
-Rsel0 act sel0 500
-Rcl  act clamp 500
-Rsa  act sample 500
-Vone one 0 {vddl}
-Rbot one bot 500
-Rhd0 one hd0 500
-Rhd1 one hd1 500
-Rhd2 one hd2 500
-Rhd3 one hd3 500
-Rs1 0 sel1 500
-Rs2 0 sel2 500
-Rs3 0 sel3 500
-Rn0 0 rn0 500
-Rn1 0 rn1 500
-Rn2 0 rn2 500
-Rn3 0 rn3 500
-Rr0 0 rs0 500
-Rr1 0 rs1 500
-Rr2 0 rs2 500
-Rr3 0 rs3 500
-Rec 0 ecl 500
-Rli act lift 500
-
-* ---- dark photoconductors ----------------------------------------------------
-Vlight light 0 0
-Xpc0 pix0 light 0 photocond
-Xpc1 pix1 light 0 photocond
-Xpc2 pix2 light 0 photocond
-Xpc3 pix3 light 0 photocond
-
-* ---- column and converter load -----------------------------------------------
-Xcol vdd vddl 0 vout pix0 pix1 pix2 pix3 en sel0 sel1 sel2 sel3
-+ rn0 rn1 rn2 rn3 rs0 rs1 rs2 rs3 hd0 hd1 hd2 hd3 clamp sample bot ecl lift column
-Cadc vout 0 2p
+* ---- one read of row 0 -------------------------------------------------------
+* It starts 20 us after power-up, once the hold and clip references have
+* settled, and the clock stops after it. The read runs every phase, so the
+* VRST buffer draws only while LIFT is high.
+.param t0 = 20u
+Vstart starts 0 PWL(0 0 {t0 + 0.51u} 0 {t0 + 0.512u} {vddl} {t0 + 0.61u} {vddl} {t0 + 0.612u} 0)
+Rstart starts start 200
+Vclk clks 0 PULSE(0 {vddl} {t0 + 0.2u} 2n 2n 23n 50n 160)
+Rclk clks clk 200
+Rrow0 0 row0 200
+Rrow1 0 row1 200
+Rlight0 light0 0 1
+Rlight1 light1 0 1
+Rlight2 light2 0 1
+Rlight3 light3 0 1
 
 .control
-save i(vdd) i(vddl) v(vout)
-tran 10n 60u 0 100n uic
-let itot = -(i(vdd) + i(vddl))
-meas tran active avg itot from = 11u to = 20u
-meas tran asleep avg itot from = 45u to = 60u
-let active_ua = active * 1e6
-let pd_na = asleep * 1e9
-print active_ua pd_na
+set num_threads=1
+save i(vdd) i(vddl) v(ena) v(clampa) v(lifta)
+tran 10n 60u 0 50n uic
+let icolumn = -(i(vdd) + i(vddl))
+
+* ---- awake: EN's rise to its fall, and the end of Settle ----------------------
+meas tran ten when v(ena) = 0.6 rise = 1
+meas tran tsleep when v(ena) = 0.6 fall = 1
+meas tran tclamp when v(clampa) = 0.6 fall = 1
+let tsettle = tclamp - 1u
+meas tran column_read avg icolumn from = $&ten to = $&tsleep
+meas tran column_settle avg icolumn from = $&tsettle to = $&tclamp
+let read_ua = column_read * 1e6
+let settle_ua = column_settle * 1e6
+let awake_us = (tsleep - ten) * 1e6
+
+* ---- lift: the VRST buffer's window -------------------------------------------
+meas tran tlift when v(lifta) = 0.6 rise = 1
+meas tran tdrop when v(lifta) = 0.6 fall = 1
+let lift_us = (tdrop - tlift) * 1e6
+
+* ---- asleep: from 15 us after the read -----------------------------------------
+meas tran column_asleep avg icolumn from = 45u to = 60u
+let asleep_na = column_asleep * 1e9
+print read_ua settle_ua awake_us lift_us asleep_na
 .endc
 .end

@@ -12,7 +12,7 @@ tilecap: node capacitance and electrode coupling of the pixel tile
 * Reset off, hold on, deselected. Every line is an AC ground, so each node's
 * figure counts its coupling to the lines and to the held neighbours.
 Vdd   vdd   0 {vdd}
-Vhold vhold 0 0.13
+Vhold vhold 0 0.18
 Vclip vclip 0 {vdd * 7 / 11}
 Vcol  col   0 {vdd - 1.3}
 Rrstn rstn  0   1k

@@ -29,6 +29,10 @@ export HOLD_SLACK_MARGIN  = 0.1
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
+# The clock tree drew most of the sequencer's awake current on the flow's
+# buf_4; a cluster of eight flip-flops at 20 MHz needs no more than buf_2
+export CTS_BUF_LIST       = sg13g2_buf_2
+
 # ---- routing -----------------------------------------------------------------
 
 export MAKE_TRACKS        = $(FLOW_DIR)make_tracks.tcl

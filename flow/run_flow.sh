@@ -6,7 +6,8 @@ set -euo pipefail
 
 cd "$(dirname "$0")/.."
 root=$PWD
-work=$root/build/flow
+# The work folder may be given, so that the build can route its own copy
+work=${1:-$root/build/flow}
 logs=$work/logs/ihp-sg13g2/seq/base
 
 rm -rf "$work"

@@ -49,13 +49,17 @@ XMPDD  VBP   VBP   VDD   VDD  sg13_hv_pmos w=9u   l=4u
 * ---- clamp reference ----------------------------------------------------------
 * A gate-source multiplier (x1.47) plus a PTAT drop on rppd. The two drifts cancel
 * at the slow-cold and fast-hot corners, leaving VCLAMP within 20 mV of 1.6 V.
-* Four core units on a quarter of the resistance: VREF's source resistance
-* falls to about 85 kohm, which the filter below needs
-XMR    VREF  VP    VDD   VDD  sg13_hv_pmos w=10u   l=4u
-XRR    VREF  RD    VSS  rppd     w=2.02u l=520u
-XMRN   RD    RG    VSS   VSS  sg13_hv_nmos w=40u   l=2u
-XRA    RD    RG    VSS  rhigh    w=1.88u l=160u
-XRB    RG    VSS   VSS  rhigh    w=1.88u l=340u
+* Two core units into the network at half its first resistance, and the
+* multiplier device twice as wide, keep every level and bring VREF's source
+* resistance to about 42 kohm. VREF charges the filter capacitor through the
+* bypass at each wake, and at 85 kohm it was still 1 mV low 1.0 us after EN
+* at ss_cold, which set the wake of a dark pixel read after a bright one
+XMRA   VREF  VP    VDD   VDD  sg13_hv_pmos w=10u   l=4u
+XMRB   VREF  VP    VDD   VDD  sg13_hv_pmos w=10u   l=4u
+XRR    VREF  RD    VSS  rppd     w=2.02u l=260u
+XMRN   RD    RG    VSS   VSS  sg13_hv_nmos w=80u   l=2u
+XRA    RD    RG    VSS  rhigh    w=1.88u l=80u
+XRB    RG    VSS   VSS  rhigh    w=1.88u l=170u
 
 * ---- clamp reference filter ---------------------------------------------------
 * X keeps VCLAMP's level at the clamp release, so the reference noise counts
@@ -94,7 +98,7 @@ XCF    VCLAMP VSS       cap_cmim w=14u  l=14u
 * One rhigh divider from VCLAMP: VECL at 306/700, about 0.7 V, where one
 * follower Vsg above it COL sits about 0.4 V over the lifted reset level, and
 * VLIFT at 133/700, about 0.30 V. VLIFT is flat where VHOLD is PTAT, so the
-* lift above VHOLD runs from about 187 mV cold to 162 mV hot. Its 150 kohm tap
+* lift above VHOLD runs from about 138 mV cold to 108 mV hot. Its 150 kohm tap
 * charges the VRST driver's hold capacitor, and the divider's kT/C on it is the
 * lift's only noise of note.
 XRE1   VCLAMP VECL  VSS  rhigh    w=0.5u l=394u

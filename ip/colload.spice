@@ -26,6 +26,26 @@ XMTC  TIMER VBP   VDD  VDD  sg13_hv_pmos w=0.3u l=12u
 XMTR  TIMER ENB   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u
 XCT   TIMER VSS        cap_cmim     w=11.3u l=11.3u
 
+* ---- wake precharge -----------------------------------------------------------
+* The load alone lifts COL at about 0.8 V/us, and the current of that climb
+* through Cc displaces VCLAMP, and VOUT with it, until COL stops, which held a pixel at
+* the top of the window 3.3 us from settling at ss_cold. For the first 0.2 us
+* after the wake about 70 uA lifts COL to the white clip, above every pixel's
+* level, and the selected follower then pulls COL down to its own level much
+* faster than the load could lift it. The source is 27 load units of W/L on
+* VBP, so the lift tracks the load over the corners. The two switches are wide
+* enough to leave it most of the headroom
+XMPA  PRE1  ENB   VDD   VDD  sg13_hv_pmos w=6u   l=0.4u
+XMPB  PRE2  PTIM  PRE1  VDD  sg13_hv_pmos w=6u   l=0.4u
+XMPC  COL   VBP   PRE2  VDD  sg13_hv_pmos w=24u  l=0.4u
+
+* pulse timer
+* About 1 uA into 54 fF takes PTIM to one PMOS threshold below VDD, which
+* ends the pulse, about 0.2 us after the wake
+XMPT  PTIM  VBP   VDD   VDD  sg13_hv_pmos w=3u   l=4u
+XMPR  PTIM  ENB   VSS   VSS  sg13_hv_nmos w=0.3u l=0.45u
+XCPT  PTIM  VSS        cap_cmim     w=6u   l=6u
+
 * ---- anti-eclipse ------------------------------------------------------------
 * Same device and well connection as the pixel follower, so COL is held near
 * VECL plus the follower's own Vsg, about 0.4 V above the lifted reset level

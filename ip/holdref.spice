@@ -24,15 +24,28 @@ XMSTOP      START         BIAS_N        VSS           VSS           sg13_hv_nmos
 XCSTART     VDD           START         cap_cmim      w=6u    l=6u
 
 * ---- hold level --------------------------------------------------------------
-* Self-cascode in weak inversion: HOLD_SPLIT is near kT/q ln(1 + 80), 113 mV at
-* 27 C. All its devices share L, so the ratio is one of widths and series counts.
+* Self-cascode in weak inversion. All its devices share L, so the ratio is one
+* of widths and series counts: 8u over 16 x 0.3u, 530 on the effective widths
+* (0.24u for a drawn 0.3u). HOLD_SPLIT sits near kT/q ln(1 + 530), 167 mV at
+* 27 C and 188 mV at 70 C, which puts VHOLD at 0.20 V hot.
 XMPHOLD     HOLD_GATE     BIAS_P        VDD           VDD           sg13_hv_pmos  w=1u    l=4u
 XMHOLDTOP   HOLD_GATE     HOLD_GATE     HOLD_SPLIT    VSS           sg13_hv_nmos  w=8u    l=1u    ng=2
-XMHOLDBOT1  HOLD_SPLIT    HOLD_GATE     HOLD_B1       VSS           sg13_hv_nmos  w=0.5u  l=1u
-XMHOLDBOT2  HOLD_B1       HOLD_GATE     HOLD_B2       VSS           sg13_hv_nmos  w=0.5u  l=1u
-XMHOLDBOT3  HOLD_B2       HOLD_GATE     HOLD_B3       VSS           sg13_hv_nmos  w=0.5u  l=1u
-XMHOLDBOT4  HOLD_B3       HOLD_GATE     HOLD_B4       VSS           sg13_hv_nmos  w=0.5u  l=1u
-XMHOLDBOT5  HOLD_B4       HOLD_GATE     VSS           VSS           sg13_hv_nmos  w=0.5u  l=1u
+XMHOLDBOT1  HOLD_SPLIT    HOLD_GATE     HOLD_B1       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT2  HOLD_B1       HOLD_GATE     HOLD_B2       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT3  HOLD_B2       HOLD_GATE     HOLD_B3       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT4  HOLD_B3       HOLD_GATE     HOLD_B4       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT5  HOLD_B4       HOLD_GATE     HOLD_B5       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT6  HOLD_B5       HOLD_GATE     HOLD_B6       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT7  HOLD_B6       HOLD_GATE     HOLD_B7       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT8  HOLD_B7       HOLD_GATE     HOLD_B8       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT9  HOLD_B8       HOLD_GATE     HOLD_B9       VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT10 HOLD_B9       HOLD_GATE     HOLD_B10      VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT11 HOLD_B10      HOLD_GATE     HOLD_B11      VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT12 HOLD_B11      HOLD_GATE     HOLD_B12      VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT13 HOLD_B12      HOLD_GATE     HOLD_B13      VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT14 HOLD_B13      HOLD_GATE     HOLD_B14      VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT15 HOLD_B14      HOLD_GATE     HOLD_B15      VSS           sg13_hv_nmos  w=0.3u  l=1u
+XMHOLDBOT16 HOLD_B15      HOLD_GATE     VSS           VSS           sg13_hv_nmos  w=0.3u  l=1u
 
 * hold follower
 * Four times the width and current of XMHOLDTOP, so VHOLD copies HOLD_SPLIT. Its

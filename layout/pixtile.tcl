@@ -115,7 +115,7 @@ set diode_clip [device dpantenna w 0.5 l 0.5 elc 0 erc 1 etc 0 ebc 0 full_metal 
 set offset     0.095
 
 # ---- pixel geometry (pixel cell coordinates) ----------------------------------
-# Electrode over 4..16 um in both axes. Only the node column sits under it:
+# Electrode over 4.5..15.5 um in both axes. Only the node column sits under it:
 # the follower (gate contact on top), M1a's drain above it, the clip diode
 # above that, and the via stack between drain and diode. Everything else lies
 # between the electrode and the tile edge, under the row lines, or in the
@@ -126,7 +126,7 @@ set node_x  14.00
 set sf_y     3.20
 set m1a_y    4.89
 set clip_y   7.00
-set stack_y  5.90
+set stack_y  6.00
 set m1b_x   16.795
 set m1c_x   18.00
 set m1c_y    3.20
@@ -153,7 +153,10 @@ cellname create pixel
 load pixel
 
 # ---- electrode ---------------------------------------------------------------
-rect metal7 4 4 16 16
+# 11 um, which leaves 2.5 um to the edge guard and 3.5 um to the cross. A 12 um
+# electrode 2 um from the edge guard loaded the node with 0.7 fF more than with
+# no edge guard.
+rect metal7 4.5 4.5 15.5 15.5
 
 # ---- devices -----------------------------------------------------------------
 set m1a_x [expr {$node_x + 1.19}]
@@ -323,13 +326,20 @@ foreach {index orient x y sign} $pixels {
     }
 }
 
-# ---- grounded guard between the electrodes -----------------------------------
-# A 2 um TopMetal2 cross 3 um from each inner electrode edge shields the side
-# pairs from each other. It is tied down at the left end of its horizontal
-# arm, away from every electrode edge and clear of the column lines on
-# Metal5, and joins the VSS line on Metal4.
+# ---- grounded guard ----------------------------------------------------------
+# A 2 um TopMetal2 cross between the electrodes and a 2 um strip on each tile
+# edge, which merges with the next tile's into a 4 um strip when tiles abut at
+# the 40 um pitch, so no electrode faces another tile's unguarded. The strips
+# are half the guard at the minimum TopMetal2 width (TM2.a). The guard is tied
+# down at the left end of the cross's horizontal arm, away from every
+# electrode edge and clear of the column lines on Metal5, and joins the VSS
+# line on Metal4.
 rect metal7 19 0 21 40
 rect metal7 0 19 40 21
+rect metal7 0 0 40 2
+rect metal7 0 38 40 40
+rect metal7 0 0 2 40
+rect metal7 38 0 40 40
 stack 1 20 4 7
 wire metal4 0.2 1 20 $column_x(vss) 20
 cut 4 $column_x(vss) 20 0.2 0.3

@@ -197,7 +197,8 @@ module seq #(
     // changes exactly on the edge that starts its cycle and never glitches.
     logic [3:0] row_bit;
     logic       en_next, clamp_next, sample_next, bot_next, ecl_next, lift_next, valid_next;
-    logic [3:0] sel_next, rstn_next, rsts_next, hold_next;
+    logic [3:0] sel_next;
+    logic       rstn_next, rsts_next, hold_next;
     logic       awake, reset_on, lifted, first;
 
     assign row_bit = 4'b0001 << row_next;
@@ -224,9 +225,9 @@ module seq #(
     always_comb begin
         en_next     = awake;
         sel_next    = awake ? row_bit : 4'b0000;
-        rstn_next   = 4'b0000;
-        rsts_next   = 4'b0000;
-        hold_next   = 4'b1111;
+        rstn_next   = 1'b0;
+        rsts_next   = 1'b0;
+        hold_next   = 1'b0;
         clamp_next  = (phase_next == WAKE) || (phase_next == SETTLE);
         sample_next = awake && !(phase_next == OUTPUT) && !(phase_next == SAMPLE && !first);
         bot_next    = !(phase_next == SAMPLE && count_next < count_t'(SAMPLE_CYCLES));
@@ -235,40 +236,74 @@ module seq #(
         valid_next  = (phase_next == OUTPUT);
 
         if (reset_on && !(phase_next == HOLD && !first))
-            hold_next = ~row_bit;
+            hold_next = 1'b1;
 
         if (reset_on && !(phase_next == FLUSH && first)) begin
             ecl_next = awake;
-            if (phase_next != RELEASE && phase_next != HOLD) rstn_next = row_bit;
-            if (phase_next != HOLD)                          rsts_next = row_bit;
+            if (phase_next != RELEASE && phase_next != HOLD) rstn_next = 1'b1;
+            if (phase_next != HOLD)                          rsts_next = 1'b1;
         end
     end
 
-    always_ff @(posedge clk or negedge run_n) begin
+    // ---- row lines ------------------------------------------------------------
+
+    // The reset and hold lines are one registered flag each, steered to the
+    // row held since the read's start. The row changes only at WAKE, where
+    // all three flags are off, so the decode never glitches, and three flags
+    // in place of twelve row registers save their clock and leakage current.
+    logic rstn_on, rsts_on, hold_off;
+    logic [3:0] row_line;
+
+    assign row_line = 4'b0001 << row_held;
+    assign rstn     = rstn_on  ? row_line : 4'b0000;
+    assign rsts     = rsts_on  ? row_line : 4'b0000;
+    assign hold     = hold_off ? ~row_line : 4'b1111;
+
+    // ---- line clock gate ------------------------------------------------------
+
+    // The lines change on a phase's first cycle, on the second cycle of FLUSH,
+    // SAMPLE and HOLD, and when SAMPLE closes BOT, about 25 of a read's 147
+    // cycles. Their registers are clocked only then, which takes most of the
+    // sequencer's clock current. The enable is latched while the clock is
+    // low, so the gated clock cannot glitch.
+    logic line_change, line_open, line_clk;
+
+    assign line_change = (phase_next != phase)
+                      || (count_next == count_t'(1)
+                          && (phase_next == FLUSH || phase_next == SAMPLE || phase_next == HOLD))
+                      || (phase_next == SAMPLE && count_next == count_t'(SAMPLE_CYCLES));
+
+    always_latch begin
+        if (!clk) line_open = line_change;
+    end
+
+    assign line_clk = clk & line_open;
+
+    always_ff @(posedge line_clk or negedge run_n) begin
         if (!run_n) begin
-            en     <= 1'b0;
-            sel    <= 4'b0000;
-            rstn   <= 4'b0000;
-            rsts   <= 4'b0000;
-            hold   <= 4'b1111;
-            clamp  <= 1'b0;
-            sample <= 1'b0;
-            bot    <= 1'b1;
-            ecl    <= 1'b0;
-            lift   <= 1'b0;
-            valid  <= 1'b0;
+            en       <= 1'b0;
+            sel      <= 4'b0000;
+            rstn_on  <= 1'b0;
+            rsts_on  <= 1'b0;
+            hold_off <= 1'b0;
+            clamp    <= 1'b0;
+            sample   <= 1'b0;
+            bot      <= 1'b1;
+            ecl      <= 1'b0;
+            lift     <= 1'b0;
+            valid    <= 1'b0;
         end else begin
-            en     <= en_next;
-            sel    <= sel_next;
-            rstn   <= rstn_next;
-            rsts   <= rsts_next;
-            hold   <= hold_next;
-            clamp  <= clamp_next;
-            sample <= sample_next;
-            bot    <= bot_next;
-            ecl    <= ecl_next;
-            lift   <= lift_next;
-            valid  <= valid_next;
+            en       <= en_next;
+            sel      <= sel_next;
+            rstn_on  <= rstn_next;
+            rsts_on  <= rsts_next;
+            hold_off <= hold_next;
+            clamp    <= clamp_next;
+            sample   <= sample_next;
+            bot      <= bot_next;
+            ecl      <= ecl_next;
+            lift     <= lift_next;
+            valid    <= valid_next;
         end
     end
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_coupling.py  electrode pairs read from an extraction
+# test_coupling.py  electrode pairs read from an array extraction
 # ==============================================================================
 import contextlib
 import io
@@ -9,74 +9,95 @@ from pathlib import Path
 
 from layout.coupling import couplings, main
 
-CASES = Path(__file__).parent / "cases"
+CASE = (Path(__file__).parent / "cases" / "coupling_array.spice").read_text()
 
 
-def pair(result, first, second):
-    return result[frozenset((first, second))]
+def pair(pairs, first, second):
+    return pairs.get(frozenset((first, second)), 0.0)
+
+
+def run_main(text, *limit):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "tiles.spice"
+        path.write_text(text)
+        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()):
+            code = main(["coupling.py", str(path), *limit])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return code, figures, out.getvalue()
 
 
 class KnownPairs(unittest.TestCase):
 
     def setUp(self):
-        self.result = couplings((CASES / "coupling_tile.spice").read_text())
+        self.pairs, self.totals = couplings(CASE)
 
     def test_units_and_both_orders_add_up(self):
-        self.assertAlmostEqual(pair(self.result, "PIX0", "PIX2"), 0.04)
-        self.assertAlmostEqual(pair(self.result, "PIX0", "PIX1"), 0.02)
+        self.assertAlmostEqual(pair(self.pairs, "c0", "c1"), 0.03)
+        self.assertAlmostEqual(pair(self.pairs, "c0", "c2"), 0.03)
+        self.assertAlmostEqual(pair(self.pairs, "c0", "w1"), 0.005)
 
-    def test_a_pair_with_no_capacitor_is_zero(self):
-        self.assertEqual(pair(self.result, "PIX0", "PIX3"), 0.0)
+    def test_pairs_across_tiles(self):
+        self.assertAlmostEqual(pair(self.pairs, "c0", "s2"), 0.04)
+        self.assertAlmostEqual(pair(self.pairs, "e1", "ne3"), 0.03)
+        self.assertEqual(pair(self.pairs, "c3", "ne0"), 0.0)
 
-    def test_other_nets_are_left_out(self):
-        self.assertAlmostEqual(pair(self.result, "PIX1", "PIX3"), 0.04)
+    def test_node_counts_every_capacitor_on_it(self):
+        self.assertAlmostEqual(self.totals["c0"], 4.305)
+        self.assertAlmostEqual(self.totals["c1"], 4.03)
+        self.assertAlmostEqual(self.totals["nw2"], 4.0)
 
 
 class Verdict(unittest.TestCase):
 
-    def run_main(self, text, *limit):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "tile.spice"
-            path.write_text(text)
-            with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()):
-                code = main(["coupling.py", str(path), *limit])
-        return code, out.getvalue()
+    def test_every_centre_pair_and_node_is_printed(self):
+        code, figures, _ = run_main(CASE)
+        self.assertEqual(code, 0)
+        pairs = [name for name in figures if name.startswith("c") and not name.endswith("_node_ff")]
+        self.assertEqual(len(pairs), 6 + 4 * 32)
+        self.assertAlmostEqual(figures["c0_s2_ff"], 0.04)
+        self.assertEqual(figures["c3_ne0_ff"], 0.0)
+        self.assertAlmostEqual(figures["c0_node_ff"], 4.305)
 
-    def test_worst_side_pair_in_either_order(self):
-        text = (CASES / "coupling_tile.spice").read_text()
-        swapped = text.replace("C4 PIX3 PIX1 0.04f", "C4 PIX3 PIX1 0.02f").replace("C5 PIX3 PIX2 0.02f", "C5 PIX3 PIX2 0.04f")
-        for case in (text, swapped):
-            code, out = self.run_main(case)
+    def test_worst_pair_in_either_order(self):
+        swapped = CASE.replace("c.PIX0 s.PIX2 0.04f", "c.PIX0 s.PIX2 0.03f").replace(
+            "ne.PIX3 e.PIX1 0.03f", "ne.PIX3 e.PIX1 0.04f")
+        for text, worst in ((CASE, "c0 s2"), (swapped, "ne3 e1")):
+            code, figures, out = run_main(text)
             self.assertEqual(code, 0)
-            self.assertIn("side_worst_ff = 0.04", out)
+            self.assertAlmostEqual(figures["worst_ff"], 0.04)
+            self.assertIn(f"worst pair: {worst}\n", out)
 
-    def test_twice_the_coupling_fails_the_limit(self):
-        text = (CASES / "coupling_tile.spice").read_text().replace("C4 PIX3 PIX1 0.04f", "C4 PIX3 PIX1 0.09f")
-        code, _ = self.run_main(text)
+    def test_a_pair_outside_the_centre_fails_the_limit(self):
+        code, figures, _ = run_main(CASE.replace("ne.PIX3 e.PIX1 0.03f", "ne.PIX3 e.PIX1 0.09f"))
         self.assertEqual(code, 1)
+        self.assertAlmostEqual(figures["worst_ff"], 0.09)
 
     def test_a_tighter_limit_is_applied(self):
-        code, _ = self.run_main((CASES / "coupling_tile.spice").read_text(), "0.03")
+        code, _, _ = run_main(CASE, "0.035")
         self.assertEqual(code, 1)
 
 
 class GarbledInput(unittest.TestCase):
 
-    def test_missing_node(self):
+    def test_missing_electrode(self):
         with self.assertRaises(ValueError):
-            couplings("C1 PIX0 PIX1 0.02f\nC2 PIX1 PIX2 0.02f\n")
+            couplings(CASE.replace("C36 nw.PIX3 sub 4f\n", ""))
 
     def test_unreadable_value(self):
         with self.assertRaises(ValueError):
-            couplings((CASES / "coupling_tile.spice").read_text().replace("0.02f", "twenty"))
+            couplings(CASE.replace("0.02f", "twenty"))
 
     def test_capacitor_without_value(self):
         with self.assertRaises(ValueError):
-            couplings("C1 PIX0 PIX1\nC2 PIX2 PIX3 1f\n")
+            couplings(CASE.replace("C37 c.PIX1 c.PIX0 0.02f", "C37 c.PIX1 c.PIX0"))
 
     def test_missing_file(self):
         with self.assertRaises(FileNotFoundError):
-            main(["coupling.py", str(CASES / "no_such_tile.spice")])
+            main(["coupling.py", str(Path(__file__).parent / "cases" / "no_such_array.spice")])
 
 
 if __name__ == "__main__":

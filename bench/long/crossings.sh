@@ -29,7 +29,7 @@ run() {
 
 mkdir -p build
 {
-    echo "Written by bench/long/crossings.sh (make crossings): signoff sim $config, $(date -u +%F)"
+    echo "Written by bench/long/crossings.sh (make crossings): signoff sim $config, pixtile and cds extracted, commit $(git rev-parse --short HEAD), $(date -u +%F)"
     run leak "$every"
     run wake "$every"
     run frame "$every"

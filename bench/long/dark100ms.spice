@@ -9,8 +9,10 @@ dark100ms: 100 ms dark drift of a released pixel
 .param dark0 = 0.8f
 * fA currents into a few fF over 100 ms. At the specification's bound of
 * 1e-15 S the clip diode's gmin alone feeds about 2 fA into the node, so the
-* run takes gmin down to 1e-18, as the leak bench does. An abstol of 1e-18 A
-* stopped the ff_hot run in the OTA during a read, so abstol stays at 1e-15 A.
+* run takes gmin down to 1e-18, as the leak bench does. The drift is taken at
+* an abstol of 1e-17 A, a hundredth of the node current it measures; the
+* power-up and the reads stop the solver there (timestep too small), so they
+* run at 1e-15 A and the tolerance tightens at 75 us, when the column sleeps.
 .option gmin = 1e-18 abstol = 1e-15
 
 * ---- read row 0 twice, then rows 1 and 2, then sleep ------------------------
@@ -39,7 +41,11 @@ Rlight3 light3 0 1
 
 .control
 save v(pix0) v(valid) v(xcol.xtile.xpix0_x) v(xcol.vhold)
+stop when time > 75u
 tran 5n 100m 0 20u uic
+delete all
+option abstol = 1e-17
+resume
 
 * X is probed by its name in the extracted tile
 let gap = v(pix0) - v(xcol.xtile.xpix0_x)
