@@ -13,7 +13,9 @@ logs=$work/logs/ihp-sg13g2/seq/base
 rm -rf "$work"
 mkdir -p "$work"
 
-if ! make -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+# The stock flow's Makefile is not safe under parallel make: an outer make's
+# job server (make -j) is kept from it
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" > "$work/flow.log" 2>&1; then
     tail -n 20 "$work/flow.log"
     exit 1
