@@ -13,12 +13,12 @@ The nosleak pixel column reads four amorphous-selenium pixels of a 2x2 tile
 on one column line, in IHP SG13G2 on sg13_hv devices. The film collects holes,
 so each integration node PIX is reset to ground and rises with light. The
 reset is two NMOS in series. During integration their middle node X is held
-at VHOLD, about 0.12 V, by a minimum hold device, so the device facing the
-node (M1a) sees a negative gate-source voltage and the node leaks far less
-than through a single reset device. Each reset ends on a lift: the VRST line
-takes X and PIX to about 0.3 V, M1a is released there, and X then drops to
-VHOLD, so the node starts its integration about 0.15 V above X and M1a stays
-cut off in both directions.
+at VHOLD, about 0.18 V at 27 C and 0.20 V at 70 C, by a minimum hold device,
+so the device facing the node (M1a) sees a negative gate-source voltage and
+the node leaks far less than through a single reset device. Each reset ends
+on a lift: the VRST line takes X and PIX to about 0.3 V, M1a is released
+there, and X then drops to VHOLD, so the node starts its integration about
+0.1 V above X and M1a stays cut off in both directions.
 
 A PMOS follower with its body on its source drives the column line through a
 row select in its own n-well. Clamp-and-sample CDS on cap_cmim takes the
@@ -146,12 +146,15 @@ The column is built from the blocks below, each one SPICE subcircuit in ip/.
        select 2/0.4 um in a well tied to COL, park device holding the
        follower source at ground while deselected, clip diode to VCLIP
    * - pixtile
-     - four pixels on one column line, drawn 40 x 40 um with a 12 um
-       TopMetal2 electrode a pixel and a grounded guard between electrodes
+     - four pixels on one column line, drawn 40 x 40 um with an 11 um
+       TopMetal2 electrode a pixel, a grounded guard cross between the
+       electrodes and a 2 um guard strip on each edge, which merges with the
+       next tile's on abutment
    * - colload
      - 3 uA PMOS load (9/4 um) behind a 1 Mohm and 1 pF gate filter that is
-       bypassed for about 2 us after wake, anti-eclipse PMOS gated to VECL
-       while ECL is high, white clip on COL, 1.5 pF column line
+       bypassed for about 2 us after wake, a precharge that lifts COL to the
+       white-clip level for about 0.2 us after EN, anti-eclipse PMOS gated to
+       VECL while ECL is high, white clip on COL, 1.5 pF column line
    * - cds
      - Cc of six and Cs of two 0.35 pF cap_cmim half units in common
        centroid with a dummy row at each end, clamp switch to VCLAMP, sample
@@ -161,11 +164,13 @@ The column is built from the blocks below, each one SPICE subcircuit in ip/.
        power-down clamps on every internal node
    * - bias
      - constant-gm reference on rppd with start-up and enable, VBP and VBN,
-       the filtered VCLAMP follower, and the VECL and VLIFT taps of one rhigh
-       divider from VCLAMP
+       the filtered VCLAMP follower on a clamp reference of about 42 kohm
+       source resistance, and the VECL and VLIFT taps of one rhigh divider
+       from VCLAMP
    * - holdref
-     - always on: PTAT VHOLD from a weak-inversion self-cascode, and VCLIP at
-       7/11 of VDD from a flipped-follower shunt
+     - always on: PTAT VHOLD from a weak-inversion self-cascode (8 um over
+       sixteen 0.3/1 um series devices), and VCLIP at 7/11 of VDD from a
+       flipped-follower shunt
    * - lvlsh, drivers
      - 1.2 V to VDD level shifters for every control line; RSTN falls on a
        slew-limited stage; the VRST buffer, a 5T follower of VLIFT held on
@@ -174,7 +179,8 @@ The column is built from the blocks below, each one SPICE subcircuit in ip/.
      - top level of the blocks above
    * - seq
      - read sequencer (rtl/seq.sv), through the stock OpenROAD flow on
-       sg13g2_stdcell
+       sg13g2_stdcell; its line registers are clocked through a latch-based
+       gate only on the cycles where a line changes
 
 4. Operation
 ============
@@ -195,8 +201,8 @@ bench at tt (section 5).
      - VDD and VDDL rising, rst_n low
    * - Sleep
      - EN low, bias, load and buffer off, every row integrating (RSTN and
-       RSTS low, HOLD high, row deselected, VRST at ground); only holdref
-       draws current
+       RSTS low, HOLD high, row deselected, VRST at ground); holdref draws
+       current and the sequencer leaks with its clock stopped
      - end of a read, or rst_n low
    * - Read
      - one row is woken, clamped, reset, lifted, sampled, output and released
@@ -264,7 +270,7 @@ A frame of the four pixels takes four reads, 29.6 us with the idle cycle
 after each, and each pixel integrates for the frame period less its own
 read. M1a is released only after the row is deselected, so the follower's
 source step does not reach the floating node. The figure below shows the reads of
-pixel 0 and of pixels 1 and 2 from the frame bench at tt (make frame,
+pixel 0 and of pixels 1 and 2 from the frame bench at tt (make frame on the sources of f17fca9,
 extracted).
 
 .. image:: frame_read.png
@@ -274,7 +280,7 @@ extracted).
 
 The table lists the specification's rows and the column's own two with their
 worst figure over the corners and mismatch samples that each row names, from
-`signoff run signoff/column.toml` in the CI run of commit 3983b1f. The last
+`signoff run signoff/column.toml` in the CI run of commit 7b9969c. The last
 column says what was simulated: extracted means the pixel tile and the CDS
 stage from their layouts and every other block schematic; schematic means a
 bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
@@ -292,69 +298,70 @@ bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
      - From
    * - Leakage ratio, plain over stacked reset, node at 1.0 V, 70 C
      - at least 5
-     - 9.45
+     - 10.4
      - x
-     - ss_cold, 3.0 V (9.45 to 46.3)
+     - ss_cold, 3.6 V (10.4 to 70.5)
      - extracted
    * - Conversion gain at the output, one pixel lit
      - at least 12
-     - 21.4
+     - 20.4
      - uV/e-
-     - ss_cold (21.4 to 21.7)
+     - ss_cold (20.4 to 20.5)
      - extracted
    * - Conversion gain, mismatch
      - at least 12
-     - 21.7
+     - 20.5
      - uV/e-
-     - tt (21.7 to 21.8)
+     - tt (20.5 to 20.6)
      - extracted
    * - Linear range within 1% of best fit
      - at least 0.8
-     - 0.979
+     - 1.006
      - V
      - ss_cold
      - extracted
    * - Linear range, mismatch
      - at least 0.8
-     - 0.975
+     - 1.003
      - V
-     - ss_cold (0.975 to 0.982)
+     - ss_cold (1.003 to 1.009)
      - extracted
-   * - Buffer settled within 1 mV after enable
+   * - Buffer settled within 1 mV after enable, worst of a dark,
+       mid-window and top-of-window pixel
      - at most 1.5
-     - 0.896
+     - 1.44
      - us
      - ss_cold
      - extracted
    * - Read noise, estimate, without reset kT/C
      - at most 15
-     - 13.6
+     - 14.0
      - e-
      - tt
      - extracted
-   * - Active supply current, VRST buffer on
+   * - Active supply current over a read's awake window, sequencer included
      - at most 150
-     - 124
+     - 149.0
      - uA
      - tt
      - extracted
-   * - Power-down supply current (stretch)
+   * - Power-down supply current, sequencer included (stretch)
      - at most 50
-     - 25.4
+     - 58.0 (missed)
      - nA
      - tt
      - extracted
    * - Dark drift over 100 ms at 70 C, from the model (stretch)
      - at most 20
-     - 23.3 (missed)
+     - 8.08
      - mV
-     - ff_hot at 70 C (9.7 to 23.3)
+     - ff_hot at 70 C (6.54 to 8.08)
      - model
    * - Whole column with sequencer, signal per electron
      - 12 to 107
-     - 21.1
+     - 20.4
      - uV/e-
-     - ff_hot (21.1 to 21.4)
+     - ff_hot (20.4 to 21.5)
      - extracted
    * - Buffer phase margin into 2 pF
      - at least 60
@@ -364,15 +371,15 @@ bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
      - schematic
    * - Reference start-up, 1 us after enable and after a slow ramp
      - at least 0.95
-     - 0.979
+     - 0.980
      - x
-     - ss_cold (0.979 to 0.990)
+     - ss_cold (0.980 to 0.982)
      - schematic
    * - Model conversion gain against transistors
      - at most 3
-     - 2.13
+     - 0.88
      - %
-     - ss_cold (0.38 to 2.13)
+     - ss_cold (0.35 to 0.88)
      - model
    * - Sequencer testbench failures
      - 0
@@ -388,26 +395,26 @@ bench with no drawn block in it. Corners are tt (3.3 V, 27 C), ss_cold (ss,
      - logic
    * - Sequencer setup and hold slack, 5% derate
      - at least 0
-     - 38.7 and 0.168
+     - 14.6 and 0.109
      - ns
      - slow and fast corners
      - logic
    * - Lowest node level above X after the neighbours' resets, one clipped (own row)
      - at least 30
-     - 153
+     - 94.8
      - mV
-     - ff_hot (153 to 178)
+     - ff_hot (94.8 to 124.6)
      - extracted
    * - Least slope of COL over the node's window (own row)
      - at least 0.9
-     - 0.937
+     - 0.939
      - V/V
-     - ff_hot (0.937 to 0.944)
+     - ff_hot (0.939 to 0.955)
      - schematic
 
-The benches print the further figures below, in the CI run of commit
-8090c8d except the cg rows, which are from the CI run of 3983b1f, every one
-extracted.
+The benches print the further figures below, in the same CI run, every one
+extracted. The frame's release level and step are taken 5 cycles after HOLD
+has taken X to VHOLD.
 
 .. list-table::
    :header-rows: 1
@@ -419,96 +426,122 @@ extracted.
      - ff_hot
      - Unit
    * - Node capacitance, integrating, with the film (cg)
-     - 6.08
-     - 6.10
-     - 6.07
+     - 6.43
+     - 6.44
+     - 6.44
      - fF
    * - Pixel to output gain, follower and CDS, from the integrating node (cg)
-     - 0.822
-     - 0.814
-     - 0.820
+     - 0.823
+     - 0.818
+     - 0.821
      - V/V
+   * - VHOLD at the corner's temperature, and at 70 C (model)
+     - 0.182, 0.201
+     - 0.171, 0.202
+     - 0.200, 0.200
+     - V
    * - Dark output level (frame)
+     - 1.502
+     - 1.533
      - 1.488
-     - 1.505
-     - 1.479
      - V
    * - VOUT minus Y before BOT opened (frame)
-     - -1.23
-     - -0.32
-     - -1.93
+     - -1.22
+     - -0.30
+     - -1.90
      - mV
    * - Lift level above VHOLD (frame)
-     - 180.4
-     - 192.4
-     - 166.2
+     - 126.7
+     - 140.5
+     - 108.3
      - mV
    * - VRST against the lift level, reset sample and release (frame)
-     - 4.4, 6.3
-     - -0.3, 5.9
-     - 5.9, 6.5
+     - 4.3, 6.2
+     - -0.6, 5.8
+     - 5.9, 6.6
      - mV
-   * - Release step from the lift level (frame)
-     - 38.4
-     - 37.9
-     - 16.1
+   * - Release step from the lift level, after HOLD (frame)
+     - 17.2
+     - 18.4
+     - 16.7
      - mV
-   * - Release level above X (frame)
-     - 169.7
-     - 170.8
-     - 156.6
+   * - Release level above X, after HOLD (frame)
+     - 115.6
+     - 127.9
+     - 98.2
      - mV
-   * - Lowest level above X after rows 1 and 2 are read (frame)
-     - 167.7
-     - 178.0
-     - 153.3
-     - mV
-   * - Drift over 1 ms of sleep (frame)
-     - -1.95
-     - -2.06
-     - -2.34
+   * - Lowest level above X after rows 1 and 2 and the pixel below the
+       tile are reset (frame)
+     - 111.9
+     - 124.6
+     - 94.8
      - mV
    * - Clipped neighbour's own read (frame)
-     - 0.311
-     - 0.393
-     - 0.397
+     - 0.313
+     - 0.396
+     - 0.398
      - V
    * - Read output moved by a load pixel at 1000 times the light (frame)
-     - 0.03
-     - 0.85
-     - 0.71
+     - 0.27
+     - 1.72
+     - 0.26
      - mV
    * - Load pixels' disturbance during a read (frame)
-     - 0.95
-     - 1.63
-     - 1.20
+     - 0.26
+     - 0.68
+     - 0.47
      - mV
-   * - X's parasitic beside Cc (cdscap)
-     - 22.6
-     - 22.8
-     - 22.4
+   * - Node capacitance without the film, pixels 0 to 3 (tilecap, tt)
+     - 4.90 to 4.93
+     -
+     -
      - fF
-   * - Node capacitance without the film, pixels 0 to 3 (tilecap)
-     - 4.74 to 4.77
-     - 4.74 to 4.76
-     - 4.75 to 4.78
-     - fF
+
+The wake bench wakes the column at ss_cold from a settled sleep at three
+pixel levels, each after a read-like reset: 1.44 us at a dark pixel after a
+bright read, 1.22 us mid-window (0.96 V at PIX) and 0.97 us at the top of the
+window (1.57 V). COL and VCLAMP are within 0.6 mV and 0.01 mV of their
+levels when the clamp opens. The supply current splits as below at tt
+(supply bench): the column's share is the mean over the awake window of a
+read, the sequencer's the mean over 12 cycles of Wake, where every cycle
+clocks the same registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Supply current
+     - Column
+     - Sequencer
+     - Unit
+   * - Awake
+     - 135.6
+     - 13.5
+     - uA
+   * - Asleep
+     - 25.4
+     - 32.5
+     - nA
 
 The noise estimate at tt splits as follows at the output, in uV rms:
-follower 71, load 91, VBP line 40, rest of the column 39, clamp level 164,
+follower 71, load 90, VBP line 40, rest of the column 39, clamp level 163,
 clamp kT/C 38, hold kT/C 75, buffer 137, VBN line 5, rest of the output 17,
-held lift level 56 and VRST buffer 88, 284 in all, referred to the selected
-node at 20.8 uV/e-. The electrodes couple 0.022 to 0.034 fF a side pair and
-none diagonally (make coupling, own extraction with a 20 um halo, since the
-sign-off's 8 um halo sees none). The leak bench's plain device takes the
-extracted M1a's node-side diffusion, 0.102 um2 and 1.28 um.
+held lift level 55 and VRST buffer 88, 283 in all, referred to the selected
+node at 20.2 uV/e-. The leak bench's plain device takes the extracted M1a's
+node-side diffusion, 0.102 um2 and 1.28 um. At 70 C and the release level
+the node draws 0.44 fA at tt, 0.43 fA at ss and 0.53 fA at ff, of which M1a's
+junction is 0.33 to 0.34 fA and its channel the rest (model bench).
 
-The long runs are recorded in doc/runs. In the 100 ms dark run at 70 C
-(make dark100ms) the node's own drift is -26.6 mV at ff_hot and -9.6 mV at
-ss_cold, and the film's 0.8 fA adds 12.6 and 12.8 mV. The lux sweep (make
-lux-sweep, tt) holds full scale at 0.311 V from 1e4 lux on and rises 5.6 mV
-at 1e6 lux. The crossings of the ranges (make crossings) are in
-doc/runs/crossings.txt.
+The long runs are recorded in doc/runs; the dark, crossing and integration-time runs were made by an earlier session on commits lost before they landed, and each record says so. In the 100 ms dark run at 70 C on
+every corner (make dark100ms, extracted) the node's own drift is -10.2 mV
+(tt), -10.8 mV (ss) and -10.5 mV (ff), the film's 0.8 fA adds 12.3 mV, and the
+node stays at least 96 mV above X. Frames at 70 C (signoff sim frame
+--corner tt,ss_cold --at temp=70) give a lowest level of 96.6 and 96.5 mV
+above X and a release step of 17.2 and 16.8 mV. The lux sweep (make
+lux-sweep, tt, run before this work's changes) holds full scale at 0.311 V
+from 1e4 lux on and rises 5.6 mV at 1e6 lux. The crossings of the ranges
+(make crossings) are in doc/runs/crossings.txt: wake at most 1.47 us, lowest
+level above X at least 78 mV, linear range at least 0.90 V.
 
 6. Typical curves
 =================
@@ -518,12 +551,12 @@ section 4.
 
 The linearity curve gives the read output against the charge of ten stepped
 exposures at ss_cold, where the linear range is least, with the residual
-from the best-fit line over the linear range (make curves, extracted).
+from the best-fit line over the linear range (make curves on the sources of f17fca9, extracted).
 
 .. image:: linearity.png
 
 The noise contributors of the read-noise estimate at tt are shown in uV rms
-at the output (make curves, extracted). They add in power.
+at the output (make curves on the sources of f17fca9, extracted). They add in power.
 
 .. image:: noise_contributors.png
 
@@ -535,16 +568,23 @@ with photon, dark and read noise, 64 frames a level and 1 ms of integration
 .. image:: ptc.png
 
 The dark drift of a released node at 70 C is shown against time, with and
-without the film's dark current, at tt and ff_hot (make inttime, model).
+without the film's dark current, at tt and ff_hot (make inttime, model). The
+film's current is taken as activated with temperature (section 8), 130 fA
+at 70 C, so the axis is logarithmic beyond 20 mV.
 
 .. image:: dark_drift.png
 
 7. Layout
 =========
 
-The pixel tile is drawn 40 x 40 um with four pixels alike, each under a 12 um
-TopMetal2 electrode centred on its 20 um cell, and a grounded guard between
-the electrodes. The CDS stage is 37.94 um wide, with Cc and Cs in common
+The pixel tile is drawn 40 x 40 um with four pixels alike, each under an
+11 um TopMetal2 electrode centred on its 20 um cell, a grounded guard cross
+between the electrodes and a 2 um guard strip on each tile edge. Abutted
+tiles merge their strips into 4 um ones, so no electrode faces another
+tile's unguarded. A 3 x 3 array of tiles, extracted flat with a 20 um halo
+(make coupling), couples no two electrodes by more than 0.0327 fF (0.0327 fF
+between vertical neighbours, 0.0220 fF between horizontal ones inside a
+tile, 0.0043 fF across a column edge, none diagonally). The CDS stage is 37.94 um wide, with Cc and Cs in common
 centroid between dummy rows. Both are drawn by one Magic script each
 (layout/) on the kit's device generators, and pass DRC and LVS in their own
 sign-off configurations.
@@ -559,13 +599,17 @@ sign-off configurations.
 The longest integration before the dark signal of a released node reaches
 20 mV, the specification's dark-drift budget, is given below from the
 real-number model with its node-current table taken at each temperature
-(make inttime, doc/runs/inttime.txt, model at tt and ff_hot). The film's
-dark current of 0.8 fA alone takes the node 20 mV in about 150 ms, so the
-film sets the limit wherever the node's own current is small.
+(make inttime, doc/runs/inttime.txt, model at tt and ff_hot). The node's own
+current is given alone, and apart with the film's dark current. The film is
+taken at 2 pA/mm2, 0.8 fA on the pixel, at room temperature (Hybrid
+Amorphous-Selenium/CMOS Low-Light Imager, section 4.2.2), thermally activated
+above 27 C with the 1.05 eV of evaporated a-Se films' dark conductivity
+(Anomalous DC Dark Conductivity Behaviour in a-Se Films, abstract), and held
+at 0.8 fA below 27 C, where that work sees the dark current rise again. This
+is an assumption of the model, not a measurement of the film: at 70 C it
+gives 130 fA, which fills 20 mV in about 1 ms.
 
-The times are in ms. A time of 10000 means the dark signal stayed within
-20 mV for the whole 10 s run, because the node's own current and the film's
-cancel at that level.
+The times are in ms, taken in steps of 0.1 ms.
 
 .. list-table::
    :header-rows: 1
@@ -575,41 +619,41 @@ cancel at that level.
      - Temperature
      - Node current alone
      - With the film
-     - Unit
+     - Film current
    * - tt
      - 0 C
-     - 658
-     - 204
-     - ms
+     - 989
+     - 198
+     - 0.8 fA
    * - tt
      - 35 C
-     - 488
-     - 230
-     - ms
+     - 736
+     - 61
+     - 2.3 fA
    * - tt
      - 70 C
-     - 154
-     - beyond 10000
-     - ms
+     - 300
+     - 1.0
+     - 130 fA
    * - ff_hot
      - 0 C
-     - 684
-     - 200
-     - ms
+     - 1060
+     - 195
+     - 0.8 fA
    * - ff_hot
      - 35 C
-     - 420
-     - 248
-     - ms
+     - 736
+     - 61
+     - 2.3 fA
    * - ff_hot
      - 70 C
-     - 86
-     - 196
-     - ms
+     - 254
+     - 1.0
+     - 130 fA
 
-At 0 C the node-current table rises almost linearly with PIX, by about
-1 fA/V, which the operating points did not separate from the solver's own
-floor, so the times at 0 C are a lower bound.
+At 0 C the node's own current is about 0.13 fA, the size of what the fixed
+1 fS that the kit's compiled PSP model places across every channel passes at
+M1a's 0.1 V, so the times at 0 C are a lower bound.
 
 .. image:: integration_time.png
 
@@ -643,46 +687,48 @@ The table gives the agreement in the CI run named in section 5.
      - ff_hot
      - Unit
    * - Conversion gain, model
-     - 21.75
-     - 21.83
-     - 21.75
+     - 20.41
+     - 20.53
+     - 20.34
      - uV/e-
    * - Conversion gain, transistors (cg bench)
-     - 21.67
-     - 21.37
-     - 21.65
+     - 20.52
+     - 20.35
+     - 20.41
      - uV/e-
    * - Agreement (model_cg)
-     - 0.38
-     - 2.13
-     - 0.48
+     - 0.50
+     - 0.88
+     - 0.35
      - %
    * - Node capacitance, deselected and selected
-     - 6.07, 5.34
-     - 6.05, 5.34
-     - 6.06, 5.32
+     - 6.42, 5.69
+     - 6.39, 5.67
+     - 6.43, 5.68
      - fF
    * - Follower and CDS gain
      - 0.981, 0.739
-     - 0.983, 0.740
+     - 0.982, 0.740
      - 0.978, 0.738
      - V/V
    * - Own dark drift, 100 ms at 70 C (dark_drift)
-     - 13.1
-     - 9.7
-     - 23.3
+     - 6.87
+     - 6.54
+     - 8.08
      - mV
    * - Film's share of the dark drift, 100 ms at 70 C
-     - 13.0
-     - 13.0
-     - 13.0
+     - 12.3
+     - 12.2
+     - 12.2
      - mV
 
-At ss with 70 C, which the model_cg row does not judge, the agreement is
-3.5%. The photon-transfer code measures 22.07 uV/e- on the model's frames at
-tt, 1.4% from the model's own 21.75 uV/e-, with 12.9 e- of read noise, a
+The own drift is downwards: the node's current at 70 C flows out of it. The
+photon-transfer, model-fault and integration-time records are from runs
+before this work's changes, except make inttime (section 8), which was rerun.
+The photon-transfer code measured 22.07 uV/e- on the model's frames at tt
+then, 1.4% from the model's own 21.75 uV/e-, with 12.9 e- of read noise, a
 shot-noise slope of 0.496, a linear range of 1.16 V and a full well of
-52.7 ke- (make ptc, doc/runs/ptc.txt). The hold-follower fault takes the
+52.7 ke- (make ptc, doc/runs/ptc.txt). The hold-follower fault took the
 model's own drift at tt and 70 C from 13.1 to 300 mV (make model-fault,
 doc/runs/model_fault.txt).
 
@@ -710,7 +756,9 @@ The table summarises what is verified and how.
    * - Crossings
      - ff at 70 C and 3.0 V, ss with bcs passives, ff with wcs passives, sf
        and fs, each by the blocks' shortest benches (make crossings,
-       doc/runs/crossings.txt); one miss at fs, 0 C, 3.0 V is listed
+       doc/runs/crossings.txt); the bright neighbour moves a read by more
+       than 1 mV at sf and fs, 0 C, 3.0 V, and one leak operating point at
+       sf, 70 C, 3.0 V does not converge, all three listed
    * - Planted faults
      - four patches, each shown caught by sign-off in CI: the hold
        follower's gate on the wrong node (leak_ratio; it also moves the
@@ -724,7 +772,8 @@ The table summarises what is verified and how.
        model's gain (within 0.5 mV plus 1% of the signal), the release and
        lift order, BOT closed while valid, starts during a read and the
        reset test with no unknown output; the stock OpenROAD flow routes it
-       with no violation and positive setup and hold slack
+       with no violation and positive setup and hold slack, and its routed
+       netlist runs as transistors in the supply bench
    * - Photon-transfer code
      - unit tests on synthetic shot-noise frames of known gain (within 2%),
        a factor of two and swapped levels caught, and garbled input
@@ -741,8 +790,8 @@ The table summarises what is verified and how.
 11. Open items
 ==============
 
-The items below are not met. The same list, with its figures, is printed by
-CI from signoff/pending.
+The items below are not met, or not built yet. The same list, with its
+figures, is printed by CI from signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -750,18 +799,41 @@ CI from signoff/pending.
 
    * - Item
      - State
-   * - Dark drift at ff_hot (stretch)
-     - the model's own drift over 100 ms at 70 C is 23.3 mV at ff_hot
-       against 20 mV
-   * - Lift spread
-     - the lift above VHOLD spans 166 to 192 mV over the corners against
-       180 mV within 10 mV
+   * - Power-down current (stretch)
+     - 58.0 nA at tt against 50 nA: the column 25.4 nA and the sequencer's
+       routed netlist 32.5 nA with its clock stopped; three attempts are
+       recorded in the design failures
+   * - Active current against the plan's 135 uA
+     - 149.0 uA at tt, within the specification's 150 uA but over the
+       plan's 135 uA
+   * - Sleep drift after the neighbours' resets
+     - about -1.2 mV over the first millisecond at tt, not leakage, cause not
+       found
+   * - Read noise counted whole and its targets
+     - the once-sampled terms from one lower band edge and the wake-bypass
+       residual are not counted yet, and the contributor targets are not
+       worked
+   * - Model noise and photon-transfer code
+     - no node shot noise or reset kT/C in the model; the photon-transfer
+       code refuses some valid sweeps and reads some cut files
+   * - Dual-capacity mode, drawn references
+     - not built; ota, colload, bias and holdref are schematic
    * - Node budget
-     - electrode and wiring 3.85 fF a pixel against the plan's 2.5 fF
+     - electrode and wiring 4.0 fF a pixel against the plan's first 2.5 fF;
+       the gain target of 20 uV/e- holds
    * - Electrode coupling in sign-off
-     - the sign-off's extraction cannot see it; an own extraction stands in
+     - the sign-off's extraction cannot see it; the 3 x 3 array extraction
+       stands in
    * - Eclipse at 1e6 lux (R9)
-     - full scale holds but rises 5.6 mV from 1e5 to 1e6 lux
-   * - Crossing fs, 0 C, 3.0 V
-     - a bright neighbour moves the read 2.37 mV against 1 mV, and a clipped
-       read ends at 0.262 V
+     - full scale holds but rises 5.6 mV from 1e5 to 1e6 lux (not rerun)
+   * - Crossings
+     - a bright neighbour moves a read 2.88 mV at fs and 1.59 mV at sf, 0 C,
+       3.0 V, and the clipped read ends at 0.265 V at fs; one leak operating
+       point at sf, 70 C, 3.0 V does not converge
+   * - Bright neighbour at ss_cold (R3)
+     - with the out-of-tile neighbours and the electrode couplings in the
+       frame, a load pixel at 1000 times the light moves the read 1.72 mV at
+       ss_cold against 1 mV (0.27 mV at tt, 0.26 mV at ff_hot)
+   * - CI time
+     - CI takes 5014 s on 8 cores against the 30 minutes aimed at; the read
+       benches co-simulate the sequencer through every clock edge

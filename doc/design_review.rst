@@ -353,3 +353,114 @@ datasheet's section 5, or from the run that is named.
      - tests/faults/holdref_follower_gate.patch, caught by leak_ratio; the
        model's dark drift moves with it (make model-fault,
        doc/runs/model_fault.txt).
+
+5. Review of the signed-off column and of the whole operating window
+====================================================================
+
+The signed-off column was read again with short single-thread runs, two
+outside checks and wake runs at three pixel levels, and the fourth revision of
+the plan was reviewed in turn. The rows below carry each finding with its
+coverage. Results are from the CI run named in the datasheet's section 5
+(pixtile and cds extracted, every other block schematic), or from the run
+that is named. Rows marked open belong to later work and stand on the open
+list, signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - W1
+     - The wake row held only for a dark pixel: from a settled sleep at
+       ss_cold a pixel at the top of the linear window settled in 3.9 us.
+     - serious
+     - A 0.2 us precharge of COL to the white-clip level at every wake, and
+       the clamp reference at twice its current on half its resistance
+       (design failures 10.1, 10.2).
+     - wake bench at dark, mid-window and top levels from read-like resets,
+       worst printed, COL and VCLAMP errors at the clamp release: 1.435 us at ss_cold (dark 1.435, mid-window 1.217, top 0.970 us; COL 0.59 mV and VCLAMP 0.007 mV from their final levels at the release), within 1.5 us; make crossings 1.468 us at worst (ff_hot_wcs), COL and VCLAMP settled at every corner and crossing.
+   * - W2
+     - The supply figures left out the sequencer on VDDL.
+     - serious
+     - The supply bench adds the sequencer's routed netlist as transistors on
+       the kit's standard cells; its line registers are clock-gated and the
+       row registers reduced to three flags (design failures 10.5 to 10.7).
+     - supply bench: active 149.0 uA at tt (column 135.6, sequencer 13.4), within 150 uA; power-down 58.0 nA (column 25.4, sequencer 32.5) against the 50 nA stretch goal, missed after three recorded attempts and listed (pd-current).
+   * - W3
+     - The read-noise estimate integrates the clamp level from 1 kHz and
+       leaves out each wake bypass's residual.
+     - serious
+     - Open; the noise work carries it.
+     - listed (w3-noise-band-edge).
+   * - W4
+     - The frame bench took the release level before HOLD rose.
+     - minor
+     - Every instant from the sequencer's lines, in clock cycles; the level
+       and step 5 cycles after HOLD (design failures 10.10).
+     - frame: release level 115.6, 127.9 and 98.2 mV above VRST and step 17.2, 18.4 and 16.7 mV at tt, ss_cold and ff_hot.
+   * - W5
+     - The dark figures misled: the ss_cold dark run was labelled 70 C, ran at
+       abstol 1e-15 A, and the film's current stayed at 0.8 fA at every
+       temperature.
+     - moderate
+     - make dark100ms at 70 C on every corner, abstol 1e-17 A from the sleep
+       on; the frame's sleep-drift figure removed; integration times with the
+       node alone and with a film current activated with temperature.
+     - make dark100ms: node drift over 100 ms at 70 C of -10.2, -10.8 and -10.5 mV at tt, ss and ff (doc/runs/dark100ms.txt); make inttime (doc/runs/inttime.txt). The
+       sleep drift's cause stays open (sleep-drift).
+   * - W6
+     - The model carries no node shot noise or reset kT/C.
+     - serious
+     - Open; the model work carries it.
+     - listed (w6-model-noise).
+   * - W7
+     - The photon-transfer code refuses valid sweeps and reads cut files.
+     - serious
+     - Open; the photon-transfer work carries it.
+     - listed (w7-ptc-code).
+   * - W8
+     - The read benches ran at the default gmin of 1e-12 S.
+     - minor
+     - gmin 1e-15 S in the read benches' shared deck.
+     - cg, linrange, model (model_node), frame.
+   * - D1
+     - The dark drift missed 20 mV at ff_hot: M1a's channel carried most of
+       the node current at a gate-source voltage of minus VHOLD.
+     - serious
+     - VHOLD raised to about 0.20 V at 70 C (design failures 10.3).
+     - model bench: dark_drift 6.54 to 8.08 mV (ff_hot 8.08), within 20 mV and the 15 mV aim at every corner; node current split into junction and
+       channel at the release level.
+   * - P1
+     - A dual-capacity mode changed for the whole frame corrupts unread rows.
+     - serious
+     - Open; the dual-capacity work carries it.
+     - listed (dual-capacity).
+   * - P2
+     - The noise targets need longer filters than the wake leaves time for.
+     - serious
+     - Open; the noise work carries it.
+     - listed (w3-noise-band-edge, noise-targets).
+   * - P3
+     - Electrodes faced the next tile's across the tile edge, unguarded.
+     - serious
+     - Half guard strips on the tile's edges, 11 um electrodes; the frame
+       carries the array check's couplings and two neighbours beyond the tile,
+       one clipped and reset after the read pixel (design failures 10.4).
+     - make coupling: worst pair 0.0327 fF on a 3 x 3 array; cg:
+       20.35 to 20.52 uV/e- with the guards (node 6.43 fF); frame: node_above_x 94.8 to 124.6 mV with both out-of-tile neighbours; the clipped neighbour's reset shifts the read level by 0.27 mV at tt and 1.72 mV at ss_cold (listed, r3-neighbour-ss_cold).
+   * - P4
+     - The charge of CX would be dumped onto a shared VHOLD line.
+     - serious for an array
+     - Open; the dual-capacity work carries it.
+     - listed (dual-capacity).
+   * - P5
+     - The release step was quoted before HOLD, and a raised VHOLD shrinks
+       the lift.
+     - moderate
+     - The step quoted after HOLD per corner; frame runs at 70 C; the VLIFT
+       tap stays, since the margin holds.
+     - frame at tt and ss at 70 C: node_above_x 96.6 mV (tt) and 96.5 mV (ss) at 70 C, step 17.2 and 16.8 mV; make crossings at least 78 mV; the VLIFT tap unchanged.

@@ -527,3 +527,160 @@ return as the letter r and cut a parameter name, so line ends are compared
 as byte codes. The CDS deck driven by the sequencer took 2 minutes on the
 clock's time steps; periodic lines from the phase table give the same
 figures within 2e-5 in 44 s.
+
+10. Whole operating window
+==========================
+
+10.1 Wake held only for a dark pixel
+------------------------------------
+
+Woken from a settled sleep at the top of the linear window, the column took
+3.30 us at ss_cold to settle VOUT within 1 mV, and 2.08 us mid-window, against
+1.5 us (wake bench at three levels, extracted). The 3 uA load lifts COL at
+about 0.8 V/us, and the climb's current through Cc flows through about
+7 kohm (the VCLAMP follower and the clamp switch), which holds VOUT about 9 mV
+high until COL stops. A boost of the load for 0.35 to 0.8 us sped the top
+level but overshot the dark one (1.44 to 1.76 us). A lower follower output
+resistance helps little beside the clamp switch, and three times its tail
+current (32 uA more) took the dark level only from 1.47 to 1.27 us. A
+slope-sensing current feedback either drew standing current, had a dead zone
+or overshot. Fix: a precharge in colload lifts COL to the white-clip level for
+about 0.2 us after EN with about 70 uA, and the selected follower then pulls
+COL down to its own level.
+
+10.2 Dark pixel after a bright read
+-----------------------------------
+
+With the precharge, a dark pixel read after a bright one settled in 1.39 us
+at ss_cold. X, held low by the bright read, rises to VCLAMP at the wake and
+kicks COL about 0.25 V above its level, and VREF, charging the clamp filter's
+2 pF through its 85 kohm source resistance, was still 1 mV low 1 us after
+EN. Fix: the clamp reference branch at twice the current on half the
+resistances (about 42 kohm), at equal current densities. It costs about
+10 uA of active current (wake 1.44 us at ss_cold, 1.474 us worst of the
+crossings at ff_hot_wcs).
+
+10.3 Dark drift at ff_hot
+-------------------------
+
+The model's dark drift over 100 ms at 70 C was 23.3 mV at ff_hot, because
+M1a's channel carried 1.14 of the node's 1.47 fA at a gate-source voltage of
+only minus VHOLD (0.142 V). The hold reference's self-cascode now has sixteen
+0.3/1 um series devices under its 8 um top device, which sets VHOLD to 0.197
+to 0.205 V at 70 C, and the drift is 7.3 mV (tt), 6.9 mV (ss_cold) and 8.6 mV
+(ff_hot) (model bench). The first sizings from the ideal ratio on drawn widths
+overshot: 18, 21 and 24 devices gave 0.205, 0.211 and 0.216 V, and 15 gave
+0.198 V. Note that the kit's compiled PSP model places a fixed 1 fS from drain
+to source of every channel, which .option gmin does not change; at the raised
+VHOLD it is about 0.1 fA of every simulated node current.
+
+10.4 Electrodes facing across the tile edge
+-------------------------------------------
+
+A 3 x 3 array of the tile extracted with a 20 um halo gave 0.311 fF between
+electrodes across the horizontal tile edges and 0.281 fF across the vertical
+ones, against 0.08 fF. Fix: a 2 um TopMetal2 guard strip on each tile edge,
+which merges into a 4 um strip on abutment (worst pair 0.0327 fF). Beside an
+unchanged 12 um electrode the strips raised the node capacitance without the
+film from 4.76 to 5.48 fF (tilecap, tt), a projected 19 uV/e-, and they cannot
+be narrower than TopMetal2's minimum width (TM2.a). The electrodes are now
+11 um (4.90 to 4.94 fF). Extracting the array hierarchically gave the centre
+tile's nodes a 10% spread and different drain areas on copies of one device,
+so the array is flattened before extraction.
+
+10.5 Sequencer as transistors in the supply bench
+-------------------------------------------------
+
+The first supply bench placed the sequencer's gate netlist in the column's
+deck. The standard cells' PSP models cost about 17 ms an iteration, about 3 s
+a clock edge, and the deck had covered 8 of 30 us after 18 minutes. The
+column is now simulated with its co-simulated sequencer and the sequencer's
+routed netlist in a deck of its own, composed by a command bench. At the
+header's reltol of 1e-4, and at 1e-3 with the default trtol, that deck
+stopped on a clock edge with 'timestep too small'; it runs at reltol 1e-3 and
+trtol 1. An awk maximum written without parentheses took its comparison as an
+output redirection, wrote a file named by the figure into the project root and
+returned nothing; the expression is now parenthesised.
+
+10.6 Active current with the sequencer
+--------------------------------------
+
+Counted with the sequencer's routed netlist at 20 MHz, the active current at
+tt was 148.1 uA before the wake fix of 10.2 (supply bench). The fix took the
+column's share from 124.1 to 135.6 uA, which with the sequencer's 24.1 uA
+makes 159.7 uA against the specification's 150 uA. Nearly all of the
+sequencer's current is its clock tree and flip-flops. Three changes brought it down. The twelve
+registers of the row's reset and hold lines became three registered flags
+steered by the held row (17.8 uA); the registers of the lines are clocked
+through a latch-based clock gate only on the cycles where a line changes
+(15.7 uA); and the flow's clock tree is built of buf_2 in place of buf_4
+(13.2 uA over 20 cycles of Wake, 13.5 uA over 12). The active current is
+then 149.0 uA (supply bench, tt), 1 uA inside the specification and 14 uA
+over the plan's 135 uA.
+
+10.7 Power-down current with the sequencer
+------------------------------------------
+
+With the sequencer's leakage counted, the power-down current at tt was
+63.8 nA against the stretch limit of 50 nA: 25.4 nA the column and 38.4 nA the
+routed sequencer (a synthesised netlist without the flow's clock tree and
+buffers gave 26.6 nA, which is why the routed one is used). Three attempts
+were made. The clip pull-up and its sense sink were halved (3.4 and 1.7 nA),
+which took the column to 19.2 nA, but under a clipped pixel's 157 nA VCLIP
+then rose to 2.62 V, the clipped node to 3.58 V, above VDD, and a read beside
+it moved 38 mV (frame, tt; 0.13 mV, 2.64 V and 1.90 V with the full pull-up at
+the ff_hot_low crossing), so the change was reverted. The twelve row
+registers of the reset and hold lines became three flags, which took the
+sequencer to 31.7 nA. The clock gate and the buf_2 clock tree of 10.6 added a
+latch and clock cells and gave 32.5 nA. The total stays at about 58 nA, listed
+as open. Leaving out the flow's port buffers (about 2.6 nA by the Liberty
+leakage) stopped the sequencer's deck with 'timestep too small' on its reset
+line even at trtol 1, so it was not measured and not kept.
+
+10.8 Long dark run at abstol 1e-17 A
+------------------------------------
+
+Run whole at abstol 1e-17 A, the 100 ms dark run stopped at power-up at every
+corner (timestep too small in the buffer's zero resistor, 0.35 to 0.48 us),
+and the frame at that abstol stopped during a read. The dark run now powers
+up and reads at 1e-15 A and tightens to 1e-17 A at 75 us, when the column
+sleeps, by a stop and resume. The first version kept its stop condition
+after the resume, so it stopped again at once; the breakpoints are now
+deleted before resuming.
+
+10.9 Sleep drift in the frame bench
+-----------------------------------
+
+The frame bench printed a drift of -2.1 mV over the millisecond of sleep after
+the neighbours' resets at tt, about 12 fA on the node, nearly the same at
+every temperature. A scratch copy of the frame that took gmin to 1e-18 S and
+abstol to 1e-17 A from the sleep on gave -1.2 mV, while the node's own drift
+at 70 C is -10.2 to -10.8 mV in 100 ms (make dark100ms). Over that millisecond
+VCLIP rose 1.6 mV and VHOLD fell 0.56 mV, neither of which explains a fall of
+the node through its couplings. The figure is removed from the frame and the
+cause stays open (signoff/pending).
+
+10.10 Frame release level taken while X floated
+-----------------------------------------------
+
+The frame bench took the release level 0.8 us after valid fell, a timing
+written for a 6-cycle Release. With Release at 10 cycles that instant fell on
+HOLD's rising edge, so the release level and step were read while X was still
+at the lift level: the step read 38 mV at tt and 16 mV at ff_hot. Every
+instant is now taken from the sequencer's own lines with offsets in clock
+cycles, and the level 5 cycles after HOLD rises (step 17.2 mV at tt).
+
+10.11 Time-outs and a parallel build in CI
+------------------------------------------
+
+Two CI runs of this work failed before the one that passed. The first stopped in the
+build: make signoff now routes the sequencer's netlist beside the drawn
+cells' configurations with make -j2, and the stock flow's Makefile, given
+the outer make's job server, failed on a missing floorplan target. The flow
+script now runs it without the outer make's flags. The second ran every
+bench, but linrange (two of eleven runs) and the model bench (ff_hot at
+70 C) passed signoff's 30-minute time-out with every core busy, and the
+supply bench took 1189 s of its 1200; alone on a core a linrange run takes
+about 25 minutes. The long benches' time-outs are now about twice their
+longest run. The runs themselves stay as long as they were, so CI takes far
+more than the 30 minutes aimed at (listed, ci-time).

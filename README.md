@@ -2,15 +2,15 @@
 
 A pixel column for moonlight imaging with an amorphous-selenium film, in IHP
 SG13G2 on sg13_hv devices at 3.0 to 3.6 V and 0 to 70 C. Each pixel resets
-through two NMOS in series whose middle node X is held at VHOLD, about 0.12 V
+through two NMOS in series whose middle node X is held at VHOLD, about 0.2 V
 above the reset level, so the device facing the integration node is cut off
 at a negative gate-source voltage and the node leaks at least five times less
 than a plain 3T pixel. Each reset ends on a lift to about 0.3 V, so the node
 starts its integration well above X. A PMOS follower drives the column line,
 clamp-and-sample CDS on cap_cmim samples the signal and reset levels, and a
 two-stage Miller buffer drives 2 pF. The column powers down between reads,
-except the hold and clip references. A SystemVerilog sequencer times each
-read. The 2x2 pixel tile and the CDS stage are drawn in Magic and signed off
+except the hold and clip references and the sequencer's leakage. A
+SystemVerilog sequencer times each read. The 2x2 pixel tile and the CDS stage are drawn in Magic and signed off
 extracted.
 
 ```
@@ -24,47 +24,48 @@ extracted.
 ## Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/column.toml` in the CI run of commit 3983b1f (.ci/run on a clean
-clone with an empty HOME, 36 minutes on 8 cores while other model runs
-shared the cores; verdict SIGNOFF PASS, and the tile and CDS configurations
-ended SIGNOFF PASS too). The pixel tile and the CDS stage are simulated from
-their extracted layouts in every row; every other analog block is schematic
-with estimated wire loads, which signoff's status column calls schematic.
-The model's rows come from the real-number model on parameters from block
+signoff/column.toml` in the CI run of commit 7b9969c (.ci/run on a clean
+clone with an empty HOME, 5014 s on 8 cores, over the 30 minutes aimed at; verdict SIGNOFF PASS, and the
+tile and CDS configurations ended SIGNOFF PASS too). The pixel tile and the
+CDS stage are simulated from their extracted layouts in every row; every
+other analog block is schematic with estimated wire loads, which signoff's
+status column calls schematic. The supply rows count the sequencer's routed
+netlist as transistors on the kit's standard cells beside the column. The
+model's rows come from the real-number model on parameters from block
 simulations at the same corner. The sequencer's rows come from its Icarus
-testbench and the stock OpenROAD flow. The dark-drift row is a stretch row,
-missed at ff_hot and listed on the open list, signoff/pending. The last two
-rows are the column's own.
+testbench and the stock OpenROAD flow. The power-down row is a stretch row,
+missed and listed on the open list, signoff/pending. The last two rows are
+the column's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integration-node leakage of a single equal reset device sourced at the reset level, over that of the stacked reset; reset off, node at 1.0 V, 70 C, gmin at most 1e-15 S | at least 5 | 9.4549 | x | ss_cold temp=70 vdd=3.0 | 9.4549 | 46.276 | met on the schematic |
-| Conversion gain at the column output | at least 12 | 21.374 | uV/e- | ss_cold | 21.374 | 21.671 | met on the schematic |
-| Linear range at the column output, within 1% of the best-fit line | at least 0.8 | 0.9788 | V | ss_cold | 0.9788 | 0.9788 | met on the schematic |
-| Buffer output settled within 1 mV after enable | at most 1.5 | 0.89558 | us | ss_cold | 0.89558 | 0.89558 | met on the schematic |
-| Read noise, excluding the pixel's reset kT/C: an estimate from .noise plus the sampling capacitors' kT/C | at most 15 | 13.635 | e- | tt | 13.635 | 13.635 | met on the schematic |
-| Active supply current | at most 150 | 123.78 | uA | tt | 123.78 | 123.78 | met on the schematic |
-| Dark drift of the integration node over 100 ms at 70 C, from the model | at most 20 | 23.345 | mV | ff_hot temp=70 | 9.7459 | 23.345 | missed on the schematic (stretch) |
-| Power-down supply current | at most 50 | 25.35 | nA | tt | 25.35 | 25.35 | met on the schematic (stretch) |
-| Whole column with sequencer: read pixel's signal at the buffered output, per electron (typical) | at least 12, at most 107 | 21.325 | uV/e- | tt | 21.325 | 21.325 | met on the schematic |
-| Whole column with sequencer: read pixel's signal at the buffered output, per electron (every corner) | at least 12, at most 107 | 21.137 | uV/e- | ff_hot | 21.137 | 21.366 | met on the schematic |
+| Integration-node leakage of a single equal reset device sourced at the reset level, over that of the stacked reset; reset off, node at 1.0 V, 70 C, gmin at most 1e-15 S | at least 5 | 10.401 | x | ss_cold temp=70 vdd=3.6 | 10.401 | 70.498 | met on the schematic |
+| Conversion gain at the column output | at least 12 | 20.354 | uV/e- | ss_cold | 20.354 | 20.516 | met on the schematic |
+| Linear range at the column output, within 1% of the best-fit line | at least 0.8 | 1.006 | V | ss_cold | 1.006 | 1.006 | met on the schematic |
+| Buffer output settled within 1 mV after enable | at most 1.5 | 1.4352 | us | ss_cold | 1.4352 | 1.4352 | met on the schematic |
+| Read noise, excluding the pixel's reset kT/C: an estimate from .noise plus the sampling capacitors' kT/C | at most 15 | 14.03 | e- | tt | 14.03 | 14.03 | met on the schematic |
+| Active supply current | at most 150 | 149.02 | uA | tt | 149.02 | 149.02 | met on the schematic |
+| Dark drift of the integration node over 100 ms at 70 C, from the model | at most 20 | 8.0766 | mV | ff_hot temp=70 | 6.5422 | 8.0766 | met on the schematic (stretch) |
+| Power-down supply current | at most 50 | 57.986 | nA | tt | 57.986 | 57.986 | missed on the schematic (stretch) |
+| Whole column with sequencer: read pixel's signal at the buffered output, per electron (typical) | at least 12, at most 107 | 20.758 | uV/e- | tt | 20.758 | 20.758 | met on the schematic |
+| Whole column with sequencer: read pixel's signal at the buffered output, per electron (every corner) | at least 12, at most 107 | 20.368 | uV/e- | ff_hot | 20.368 | 21.525 | met on the schematic |
 | Phase margin of the unity-gain buffer loop, driving 2 pF | at least 60 | 71.292 | deg | ff_hot | 71.292 | 73.311 | met on the schematic |
-| Self-biased references, 1 us after enable and after a slow supply ramp, over their settled current (worst case) | at least 0.95 | 0.97944 | x | ss_cold | 0.97944 | 0.98967 | met on the schematic |
-| Conversion gain at the column output, every mismatch sample (typical) | at least 12 | 21.666 | uV/e- | tt sample 1 | 21.666 | 21.814 | met on the schematic |
-| Linear range at the column output, every mismatch sample (slow, 0 C, 3.0 V) | at least 0.8 | 0.97496 | V | ss_cold sample 9 | 0.97496 | 0.98175 | met on the schematic |
-| Real-number model's conversion gain against the transistors' at the same corner | at most 3 | 2.133 | % | ss_cold | 0.38235 | 2.133 | met on the schematic |
+| Self-biased references, 1 us after enable and after a slow supply ramp, over their settled current (worst case) | at least 0.95 | 0.97954 | x | ss_cold | 0.97954 | 0.98186 | met on the schematic |
+| Conversion gain at the column output, every mismatch sample (typical) | at least 12 | 20.504 | uV/e- | tt sample 6 | 20.504 | 20.561 | met on the schematic |
+| Linear range at the column output, every mismatch sample (slow, 0 C, 3.0 V) | at least 0.8 | 1.003 | V | ss_cold sample 1 | 1.003 | 1.009 | met on the schematic |
+| Real-number model's conversion gain against the transistors' at the same corner | at most 3 | 0.8799 | % | ss_cold | 0.34731 | 0.8799 | met on the schematic |
 | Sequencer self-checking bench and reset test in Icarus: failures and unknown outputs | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow on sg13g2_stdcell: routing violations | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Sequencer setup slack, worst of slow and fast corners, 5% derate | at least 0 | 38.672 | ns | tt | 38.672 | 38.672 | met |
-| Sequencer hold slack, worst of slow and fast corners, 5% derate | at least 0 | 0.168 | ns | tt | 0.168 | 0.168 | met |
-| Lowest level of the read node above X after the neighbours' resets, one of them clipped | at least 30 | 153.25 | mV | ff_hot | 153.25 | 178 | met on the schematic |
-| Least slope of COL against the read node, from VHOLD - 15 mV to 1.5 V, three dark pixels on the line | at least 0.9 | 0.93746 | V/V | ff_hot | 0.93746 | 0.94402 | met on the schematic |
+| Sequencer setup slack, worst of slow and fast corners, 5% derate | at least 0 | 14.617 | ns | tt | 14.617 | 14.617 | met |
+| Sequencer hold slack, worst of slow and fast corners, 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
+| Lowest level of the read node above X after the neighbours' resets, one of them clipped | at least 30 | 94.847 | mV | ff_hot | 94.847 | 124.6 | met on the schematic |
+| Least slope of COL against the read node, from VHOLD - 15 mV to 1.5 V, three dark pixels on the line | at least 0.9 | 0.93898 | V/V | ff_hot | 0.93898 | 0.95485 | met on the schematic |
 
 The drawn blocks' own configurations give, in the same run: leak_ratio on
-the extracted tile alone 9.45 to 46.3 (signoff/pixtile.toml), conversion gain
-with the extracted stage 21.4 to 21.7 uV/e-, CDS width 37.94 um and CDS gain
-0.737 to 0.739 (signoff/cds.toml). Further figures are in the datasheet
-(doc/datasheet.rst).
+the extracted tile alone 10.4 to 70.5 and node spread 0.47%
+(signoff/pixtile.toml), conversion gain with the extracted stage 20.4 to
+20.5 uV/e-, CDS width 37.94 um and CDS gain 0.737 to 0.739
+(signoff/cds.toml). Further figures are in the datasheet (doc/datasheet.rst).
 
 ## Commands
 
@@ -75,7 +76,7 @@ both layouts).
 | Command | What it runs |
 |---|---|
 | `make frame` | the main job: the whole column with its sequencer, reads of pixel 0 and its neighbours at typical, and doc/frame_read.png |
-| `make test` | the tests: unit tests, the electrode coupling of the tile, the sequencer testbench, `signoff run` on every configuration in signoff/, and the open list |
+| `make test` | the tests: unit tests, the electrode coupling of a 3 x 3 array of tiles, the sequencer testbench, the sequencer routed by the stock flow for the supply bench, `signoff run` on every configuration in signoff/, and the open list |
 
 `make dark100ms`, `make lux-sweep`, `make crossings`, `make ptc` (photon
 transfer of the real-number model), `make inttime` (integration time against
